@@ -1,0 +1,158 @@
+// Frame sequencer of the four-bin sample-and-hold: decides each phase one half cycle ahead of phase_gen.
+`timescale 1ns/1ps
+
+module sequencer (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       run,
+  input  logic [3:0] hold,       // extra input periods between the last sample and the first readout
+  output logic [3:0] phb_lo,     // value of each line in the low half of this cycle
+  output logic [3:0] phb_hi,     // value of each line in the high half of the next cycle
+  output logic [3:0] phi_lo,
+  output logic [3:0] phi_hi,
+  output logic [3:0] rd_lo,
+  output logic [3:0] rd_hi,
+  output logic       rst_lo,
+  output logic       rst_hi,
+  output logic [1:0] bin,
+  output logic       valid
+);
+
+  localparam logic [3:0] IDLE = 4'd15;
+  localparam logic [3:0] LAST = 4'd9;
+
+  // STATE
+  logic [2:0] sub;               // free-running cycle count modulo one input period
+  logic [3:0] period;            // 0, 1 acquisition; 2 to 9 readout; IDLE
+  logic [3:0] hold_left;         // hold periods still to run before the readout
+  logic       valid_q;
+
+  logic [2:0] sub_next;
+  logic [3:0] period_next;
+  logic [3:0] hold_next;
+
+  always_comb begin
+    sub_next    = sub + 3'd1;
+    period_next = period;
+    hold_next   = hold_left;
+
+    if (sub == 3'd7) begin
+      if (period == IDLE || period == LAST) begin
+        period_next = run ? 4'd0 : IDLE;
+        hold_next   = run ? hold : 4'd0;
+      end else if (period == 4'd2 && hold_left != 4'd0) begin
+        hold_next   = hold_left - 4'd1;
+      end else begin
+        period_next = period + 4'd1;
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sub       <= 3'd0;
+      period    <= IDLE;
+      hold_left <= 4'd0;
+      valid_q   <= 1'b0;
+    end else begin
+      sub       <= sub_next;
+      period    <= period_next;
+      hold_left <= hold_next;
+      valid_q   <= in_valid_window(sub_next, period_next, hold_next, 4'd12, 4'd15);
+    end
+  end
+
+  // CYCLE DECODE
+  // Acquisition cycle: 0 to 15 over the two acquisition periods, 31 outside them
+  function automatic logic [4:0] acquisition_cycle(input logic [2:0] s, input logic [3:0] p);
+    if (p == 4'd0 || p == 4'd1) return 5'(p * 8 + s);
+    return 5'd31;
+  endfunction
+
+  function automatic logic reading(input logic [3:0] p, input logic [3:0] h);
+    return p >= 4'd2 && p <= LAST && !(p == 4'd2 && h != 4'd0);
+  endfunction
+
+  // Slot cycle: 0 to 15 within a readout slot of two periods
+  function automatic logic [3:0] slot_cycle(input logic [2:0] s, input logic [3:0] p);
+    return 4'((p & 4'd1) * 8 + s);
+  endfunction
+
+  function automatic logic [1:0] slot(input logic [3:0] p);
+    return 2'((p - 4'd2) >> 1);
+  endfunction
+
+  function automatic logic in_valid_window(input logic [2:0] s, input logic [3:0] p, input logic [3:0] h,
+                                           input logic [3:0] first, input logic [3:0] last);
+    logic [3:0] j;
+    j = slot_cycle(s, p);
+    return reading(p, h) && j >= first && j <= last;
+  endfunction
+
+  // Line values in the low half (lo) and in the high half (hi) of the cycle given by a state,
+  // packed as {phb, phi, rd, rst}
+  function automatic logic [12:0] low_half(input logic [2:0] s, input logic [3:0] p, input logic [3:0] h);
+    logic [4:0] n;
+    logic [3:0] j, phb, phi, rd;
+    n   = acquisition_cycle(s, p);
+    j   = slot_cycle(s, p);
+    phb = '0;
+    phi = '0;
+    rd  = '0;
+    for (int k = 0; k < 4; k++) begin
+      for (int q = 0; q < 2; q++) begin
+        if (n == 8*q + 2*k || n == 8*q + 2*k + 1) phb[k] = 1'b1;
+        if (n == 8*q + 2*k + 1)                   phi[k] = 1'b1;
+      end
+      if (reading(p, h) && slot(p) == k && j >= 4'd4 && j <= 4'd14) rd[k] = 1'b1;
+    end
+    return {phb, phi, rd, !(reading(p, h) && j >= 4'd4)};
+  endfunction
+
+  // The acquisition lines of the next cycle follow from this cycle's count, because the cycle after
+  // the acquisition (where phi_3 is still closed) looks like every hold period to the next state.
+  function automatic logic [12:0] high_half(input logic [4:0] n, input logic [2:0] s, input logic [3:0] p,
+                                            input logic [3:0] h);
+    logic [3:0] j, phb, phi, rd;
+    j   = slot_cycle(s, p);
+    phb = '0;
+    phi = '0;
+    rd  = '0;
+    for (int k = 0; k < 4; k++) begin
+      for (int q = 0; q < 2; q++) begin
+        if (n == 8*q + 2*k + 1)                       phb[k] = 1'b1;
+        if (n == 8*q + 2*k + 1 || n == 8*q + 2*k + 2) phi[k] = 1'b1;
+      end
+      if (reading(p, h) && slot(p) == k && j >= 4'd5) rd[k] = 1'b1;
+    end
+    return {phb, phi, rd, !(reading(p, h) && j >= 4'd4)};
+  endfunction
+
+  // OUTPUTS
+  logic [12:0] low_now, high_next, high_q;
+  logic [4:0]  acquisition_now;
+  logic        valid_l;
+
+  always_comb begin
+    acquisition_now = acquisition_cycle(sub, period);
+    low_now   = low_half(sub, period, hold_left);
+    high_next = high_half(acquisition_now == 5'd31 ? 5'd31 : acquisition_now + 5'd1,
+                          sub_next, period_next, hold_next);
+  end
+
+  // Transparent while clk is low, so each hi enable is settled a half cycle before the rising edge
+  // that uses it and holds through the high half.
+  always_latch begin
+    if (!clk) begin
+      high_q  <= high_next;
+      valid_l <= in_valid_window(sub, period, hold_left, 4'd11, 4'd14);
+    end
+  end
+
+  assign {phb_lo, phi_lo, rd_lo, rst_lo} = low_now;
+  assign {phb_hi, phi_hi, rd_hi, rst_hi} = high_q;
+
+  assign valid = valid_q & valid_l;
+  assign bin   = reading(period, hold_left) ? slot(period) : 2'd0;
+
+endmodule

@@ -1,0 +1,1 @@
+package ifneeded molar 1.0 [list source [file join $dir molar.tcl]]

@@ -1,0 +1,177 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root tcl]
+package require molar
+
+set pi [expr {acos(-1.0)}]
+set frequency 20e6
+set t0 62.5e-9
+
+# Bins of an ideal sampler at phase phi (degrees) by the 4-bin rule
+proc bins_for {phi} {
+    global pi
+    set theta [expr {(90.0 - $phi) * $pi / 180.0}]
+    set bins {}
+    foreach k {0 1 2 3} {
+        lappend bins [expr {0.6 + 0.2 * sin($theta + $k * $pi / 2.0)}]
+    }
+    return $bins
+}
+
+# Bench delay whose reference phase is phi
+proc delay_for {phi} {
+    global frequency t0
+    return [expr {$t0 + ($phi - 90.0) / (360.0 * $frequency)}]
+}
+
+customMatch near {apply {{expected actual} {
+    if {[llength $expected] != [llength $actual]} {return 0}
+    foreach e $expected a $actual {
+        if {abs($e - $a) > 1e-9} {return 0}
+    }
+    return 1
+}}}
+
+# WRAP
+test wrap-1 {edges of the interval} -match near -body {
+    list [molar::wrap 180.0] [molar::wrap -180.0] [molar::wrap 540.5] [molar::wrap 359.7] [molar::wrap -0.3]
+} -result {180.0 180.0 -179.5 -0.3 -0.3}
+
+# PHASE
+test phase-1 {one phase in every quadrant} -match near -body {
+    lmap phi {30.0 120.0 -150.0 -60.0} {molar::phase {*}[bins_for $phi]}
+} -result {30.0 120.0 -150.0 -60.0}
+
+test phase-2 {x1 and x3 exchanged give the mirrored phase, not the same} -body {
+    lassign [bins_for 30.0] x0 x1 x2 x3
+    expr {abs([molar::phase $x0 $x3 $x2 $x1] - (-30.0)) < 1e-9 && abs([molar::phase $x0 $x1 $x2 $x3] - 30.0) < 1e-9}
+} -result 1
+
+test phase-3 {bins with no signal are refused} -body {
+    molar::phase 0.6 0.6 0.6 0.6
+} -returnCodes error -match glob -result {*no signal*}
+
+test phase-4 {the bench's own source gives an offset of exactly 0 at all eight delays} -match near -body {
+    set offsets {}
+    for {set d 0} {$d < 8} {incr d} {
+        set phi [expr {22.5 + 45.0 * $d}]
+        set delay [delay_for $phi]
+        set bins {}
+        foreach k {0 1 2 3} {
+            set t [expr {$t0 + $k / (4.0 * $frequency)}]
+            lappend bins [expr {0.6 + 0.2 * sin(2.0 * $pi * $frequency * ($t - $delay))}]
+        }
+        lappend offsets [molar::offset $bins $frequency $delay $t0]
+    }
+    set offsets
+} -result {0 0 0 0 0 0 0 0}
+
+test phase-5 {offsets across the wrap stay small} -match near -body {
+    set offsets {}
+    foreach {reference error} {179.7 0.3 180.3 -0.3 225.0 0.3 315.0 -0.3 179.7 -0.3 180.3 0.3} {
+        set bins [bins_for [expr {$reference + $error}]]
+        lappend offsets [molar::offset $bins $frequency [delay_for $reference] $t0]
+    }
+    set offsets
+} -result {0.3 -0.3 0.3 -0.3 -0.3 0.3}
+
+test phase-6 {a lag shows as a positive offset} -match near -body {
+    set delay [delay_for 45.0]
+    set lag 150e-12
+    set bins {}
+    foreach k {0 1 2 3} {
+        set t [expr {$t0 + $k / (4.0 * $frequency) - $lag}]
+        lappend bins [expr {0.6 + 0.2 * sin(2.0 * $pi * $frequency * ($t - $delay))}]
+    }
+    molar::offset $bins $frequency $delay $t0
+} -result [expr {360.0 * 20e6 * 150e-12}]
+
+# SUMMARY
+test summary-1 {mean, lag and worst error of wrapped offsets} -match near -body {
+    set s [molar::summary {0.2 -0.5 0.1}]
+    list [dict get $s mean] [dict get $s lag] [dict get $s max_error]
+} -result [list [expr {-0.2 / 3}] [expr {0.2 / 3}] [expr {0.5 - 0.2 / 3}]]
+
+test summary-2 {the same worst error in the other order} -match near -body {
+    dict get [molar::summary {0.1 -0.5 0.2}] max_error
+} -result [expr {0.5 - 0.2 / 3}]
+
+test summary-3 {worst error on the positive side, both orders} -match near -body {
+    list [dict get [molar::summary {0.9 -0.1 0.0}] max_error] [dict get [molar::summary {0.0 -0.1 0.9}] max_error]
+} -result [list [expr {0.9 - 0.8 / 3}] [expr {0.9 - 0.8 / 3}]]
+
+test summary-4 {offsets are wrapped before the mean} -match near -body {
+    set s [molar::summary {-0.3 359.9}]
+    list [dict get $s mean] [dict get $s lag] [dict get $s max_error]
+} -result {-0.2 0.2 0.1}
+
+test summary-5 {no offsets} -body {
+    molar::summary {}
+} -returnCodes error -match glob -result {*no offsets*}
+
+# PEDESTAL
+test pedestal-1 {axes in mV} -match near -body {
+    set p [molar::pedestal 0.6010 0.6 0.6 0.6005]
+    list [dict get $p i] [dict get $p q]
+} -result [list [expr {1.0 / sqrt(2.0)}] [expr {-0.5 / sqrt(2.0)}]]
+
+# VALUES FILES
+set cases [file join $root tests cases]
+
+test values-1 {a good file} -match near -body {
+    molar::bins [molar::read_values [file join $cases values_good.txt]] frame1_
+} -result {0.74142136 0.74142136 0.45857864 0.45857864}
+
+test values-2 {a missing bin} -body {
+    molar::bins [molar::read_values [file join $cases values_missing_bin.txt]] frame1_
+} -returnCodes error -result {molar: bin frame1_x2 is missing}
+
+test values-3 {a value that is not a number} -body {
+    molar::read_values [file join $cases values_not_numeric.txt]
+} -returnCodes error -match glob -result {*frame1_x1 is not a number*}
+
+test values-4 {a bin given twice} -body {
+    molar::read_values [file join $cases values_duplicated_bin.txt]
+} -returnCodes error -match glob -result {*frame1_x2 is given twice*}
+
+test values-5 {a line that is not name = number} -body {
+    molar::read_values [file join $cases values_garbled.txt]
+} -returnCodes error -match glob -result {*:2: cannot read*}
+
+test values-6 {no file} -body {
+    molar::read_values [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {*cannot read*}
+
+# POST SCRIPT
+set post [file join $root benches bins_post.tcl]
+
+proc run_post {args} {
+    global post
+    set code [catch {exec tclsh $post {*}$args 2>@1} output]
+    return [list $code $output]
+}
+
+test post-1 {figures of a good file} -body {
+    lassign [run_post function [file join $cases values_good.txt]] code output
+    list $code [regexp {phase_deg = 45\n} $output] [regexp {offset_deg = -135\n} $output] \
+        [regexp {phase_error_deg = 135$} $output]
+} -result {0 1 1 1}
+
+foreach {name file message} {
+    missing values_missing_bin.txt {bin frame1_x2 is missing}
+    not_numeric values_not_numeric.txt {frame1_x1 is not a number}
+    duplicated values_duplicated_bin.txt {frame1_x2 is given twice}
+} {
+    test post-$name "the post script fails on a $name bin" -body {
+        lassign [run_post function [file join $cases $file]] code output
+        list $code [string match "*$message*" $output] [regexp {_deg =} $output]
+    } -result {1 1 0}
+}
+
+test post-mode {an unknown mode fails} -body {
+    lindex [run_post frequency [file join $cases values_good.txt]] 0
+} -result 1
+
+cleanupTests
