@@ -7,19 +7,80 @@ export PDK := ihp-sg13g2
 CELLS := bias ota bootstrap_switch readout_mux phase_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xhome
+STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
+CONFIG := signoff/molar_bins.toml
 
-.PHONY: all netlist clean
+.PHONY: all build netlist sequencer schedules check-tcl check-sequencer test signoff setup clean
 
-all: netlist
+all: build
+	signoff sim $(CONFIG) function --corner typical
 
+build: netlist sequencer schedules
+
+# BENCH SCHEDULES
+schedules: build/bench/pedestal.inc build/bench/droop.inc
+
+build/bench/%.inc: benches/%.schedule scripts/schedule.tcl
+	@mkdir -p build/bench
+	tclsh scripts/schedule.tcl $< $@
+
+# LEAF CELLS
 netlist: $(NETLISTS)
 
 # xschem needs a writable ~/.xschem, so it gets one of its own
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschemrc
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) xschemrc
 	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc \
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# SEQUENCER
+sequencer: build/seq/sequencer.vvp build/seq/sequencer_gates.spice
+
+build/seq/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o $@ $<
+
+build/seq/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o $@ $^
+
+# the same frame test on the gate netlist that the power bench simulates
+build/seq/sequencer_gates_tb.vvp: build/seq/sequencer_gates.v tb/sequencer_tb.sv
+	iverilog -g2012 -o $@ $< $(STDCELL_VERILOG) tb/sequencer_tb.sv
+
+build/seq/sequencer_gates.v: rtl/sequencer.sv scripts/synth.ys
+	@mkdir -p build/seq
+	cp $(STDCELL_LIB) build/seq/typ.lib
+	TMPDIR=/tmp yosys -q -s scripts/synth.ys -l build/seq/synth.log >/dev/null
+
+build/seq/sequencer_gates.spice: build/seq/sequencer_gates.v scripts/gates_to_spice.tcl
+	tclsh scripts/gates_to_spice.tcl $< $(STDCELL_SPICE) $@
+
+# TESTS
+check-tcl:
+	tclsh tests/molar.test | tee build/tcltest.log
+	@grep -qE 'Failed\s+0$$' build/tcltest.log
+
+check-sequencer: build/seq/sequencer_tb.vvp build/seq/sequencer_gates_tb.vvp
+	vvp -n build/seq/sequencer_tb.vvp
+	vvp -n build/seq/sequencer_gates_tb.vvp
+
+signoff: build
+	signoff run $(CONFIG)
+
+test: build
+	@mkdir -p build
+	$(MAKE) check-tcl check-sequencer
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Developer copy of the locked limits; CI uses the committed copy.
+setup:
+	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
 	rm -rf build

@@ -1,0 +1,31 @@
+molar-bins channel, pedestals of the four bins with a DC input
+.include spice/sampler_core.spice
+.include spice/channel.spice
+.include benches/channel_bench.inc
+.include build/bench/pedestal.inc
+.options method=gear reltol=1e-4
+
+* one acquisition period from the clock edge at tschedule, then the four readout slots
+.param tschedule='tclock + 50p + 8*period'
+
+* INPUT
+Vsource vin_source 0 0.6
+Rsource vin_source vin 100
+
+.control
+set num_threads=1
+set numdgt=10
+save v(vout)
+tran 50p 590n
+
+* bin k: vout averaged over cycles 13 to 15 of its slot
+let slot = 0
+while slot < 4
+  let w = 110.05n + (10 + 16*slot + 13)*6.25n
+  let e = w + 2*6.25n
+  meas tran x{$&slot} avg v(vout) from=$&w to=$&e
+  print x{$&slot} >> values.txt
+  let slot = slot + 1
+end
+.endc
+.end

@@ -1,0 +1,115 @@
+molar-bins whole channel, eight delays 45 degrees apart in one transient
+.include spice/sampler_core.spice
+.include spice/channel.spice
+.include benches/channel_bench.inc
+.include benches/sequencer_rtl.inc
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sequencer.vvp"]
+.options method=gear reltol=1e-4
+
+* INPUT
+* Frames: 0 warm-up at the last delay, 1 the first delay, 2 the same delay again, 3 to 9 the
+* other delays. Delays start at 22.5 degrees, where a third-harmonic error peaks. Each step is
+* made in the readout of the frame before, 40 cycles into it.
+.param frame_length='80*period'
+.param tau_base='tframe + 10*period - 90/(360*freq)'
+.param tau0='tau_base + 22.5/(360*freq)'  tau1='tau_base + 67.5/(360*freq)'
+.param tau2='tau_base + 112.5/(360*freq)' tau3='tau_base + 157.5/(360*freq)'
+.param tau4='tau_base + 202.5/(360*freq)' tau5='tau_base + 247.5/(360*freq)'
+.param tau6='tau_base + 292.5/(360*freq)' tau7='tau_base + 337.5/(360*freq)'
+.param step1='tframe + 40*period' step3='step1 + 2*frame_length' step4='step3 + frame_length'
+.param step5='step4 + frame_length' step6='step5 + frame_length' step7='step6 + frame_length'
+.param step8='step7 + frame_length' step9='step8 + frame_length'
+Bsource vin_source 0 V=0.6 + 0.2*sin(2*pi*freq*(time - pwl(time,
++ 0, tau7, step1, tau7, step1 + 1n, tau0, step3, tau0, step3 + 1n, tau1,
++ step4, tau1, step4 + 1n, tau2, step5, tau2, step5 + 1n, tau3, step6, tau3, step6 + 1n, tau4,
++ step7, tau4, step7 + 1n, tau5, step8, tau5, step8 + 1n, tau6, step9, tau6, step9 + 1n, tau7)))
+Rsource vin_source vin 100
+
+* carry the delays, in ns, into the control section
+Vtau0 tau0_ns 0 {tau0*1e9}
+Vtau1 tau1_ns 0 {tau1*1e9}
+Vtau2 tau2_ns 0 {tau2*1e9}
+Vtau3 tau3_ns 0 {tau3*1e9}
+Vtau4 tau4_ns 0 {tau4*1e9}
+Vtau5 tau5_ns 0 {tau5*1e9}
+Vtau6 tau6_ns 0 {tau6*1e9}
+Vtau7 tau7_ns 0 {tau7*1e9}
+
+.control
+set num_threads=1
+set numdgt=10
+save v(vdd) v(vout) v(valid) v(vcm) v(xchannel.phb0) v(xchannel.phb1) v(xchannel.phb2) v(xchannel.phb3)
++ v(tau0_ns) v(tau1_ns) v(tau2_ns) v(tau3_ns) v(tau4_ns) v(tau5_ns) v(tau6_ns) v(tau7_ns)
+tran 50p 5146n
+
+* logic threshold at half the supply
+meas tran supply find v(vdd) at=100n
+let half = supply/2
+
+let frequency = 20e6
+let frames = 8
+print frequency frames > values.txt
+let vcm_spread = 0
+
+* frames 1 to 9 of the transient; the repeat of the first delay is written as repeat_
+let n = 1
+while n <= 9
+  if n = 1
+    set name = frame1
+    let tau_ns = v(tau0_ns)[0]
+  end
+  if n = 2
+    set name = repeat
+    let tau_ns = v(tau0_ns)[0]
+  end
+  if n >= 3
+    let row = n - 1
+    set name = "frame{$&row}"
+    let index = n - 3
+    let tau_ns = v(tau1_ns)[0]*(index = 0) + v(tau2_ns)[0]*(index = 1) + v(tau3_ns)[0]*(index = 2)
+    let tau_ns = tau_ns + v(tau4_ns)[0]*(index = 3) + v(tau5_ns)[0]*(index = 4)
+    let tau_ns = tau_ns + v(tau6_ns)[0]*(index = 5) + v(tau7_ns)[0]*(index = 6)
+  end
+
+  * t_0: the clock edge under phb0's fall in the second acquisition period
+  let fall = 2*n + 2
+  meas tran phb0_fall_{$&n} when v(xchannel.phb0)=$&half fall=$&fall
+  let {$name}_t0 = 60.05n + 6.25n*floor((phb0_fall_{$&n} - 60.05n)/6.25n)
+  let {$name}_delay = tau_ns*1n
+  print {$name}_delay {$name}_t0 >> values.txt
+
+  * v(vcm) at each sampling instant
+  let k = 0
+  while k < 4
+    let t = {$name}_t0 + 2*k*6.25n
+    meas tran vcm_{$&n}_{$&k} find v(vcm) at=$&t
+    let vcm_now = vcm_{$&n}_{$&k}
+    if k = 0
+      let vcm_low = vcm_now
+      let vcm_high = vcm_now
+    end
+    let vcm_low = vcm_low*(vcm_low <= vcm_now) + vcm_now*(vcm_now < vcm_low)
+    let vcm_high = vcm_high*(vcm_high >= vcm_now) + vcm_now*(vcm_now > vcm_high)
+    let k = k + 1
+  end
+  let spread = vcm_high - vcm_low
+  let vcm_spread = vcm_spread*(vcm_spread >= spread) + spread*(spread > vcm_spread)
+
+  * bins: vout averaged over two cycles of each valid window
+  let k = 0
+  while k < 4
+    let rise = 4*n + k + 1
+    meas tran valid_rise_{$&n}_{$&k} when v(valid)=$&half rise=$&rise
+    let w = valid_rise_{$&n}_{$&k} + 6.25n
+    let e = valid_rise_{$&n}_{$&k} + 18.75n
+    meas tran {$name}_x{$&k} avg v(vout) from=$&w to=$&e
+    print {$name}_x{$&k} >> values.txt
+    let k = k + 1
+  end
+  let n = n + 1
+end
+
+let vcm_spread_uv = 1e6*vcm_spread
+print vcm_spread_uv
+.endc
+.end

@@ -1,0 +1,38 @@
+molar-bins whole IP with the sequencer's gate netlist, power over one frame
+.include spice/sampler_core.spice
+.include spice/channel.spice
+.include spice/molar_bins.spice
+.include build/seq/sequencer_gates.spice
+.include benches/bench_supplies.inc
+.options method=gear reltol=1e-4
+
+* rst_n is released between clock edges; the first frame starts on the edge at tframe
+.param trelease=100n
+.param tframe='tclock + 50p + 14*period'
+
+* CONTROL AND INPUT
+Vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 100p} {vdd})
+Vrun run 0 {vdd}
+Vhold hold 0 0
+Bsource vin_source 0 V=0.6 + 0.2*sin(2*pi*freq*time)
+Rsource vin_source vin 100
+
+Xip vdd vdd_d 0 vin vcm iref clk rst_n run hold hold hold hold vout bin1 bin0 valid molar_bins
+Cload vout 0 2p
+
+.control
+set num_threads=1
+set numdgt=10
+save v(vdd) i(vdd) i(vdd_d)
+tran 50p 650n
+
+* one frame from its first clock edge; the bench's 10 uA reference is counted at vdd
+meas tran supply find v(vdd) at=100n
+meas tran ivdd avg i(vdd) from=147.55n to=647.55n
+meas tran ivdd_d avg i(vdd_d) from=147.55n to=647.55n
+let vdd_share_mw = -1000*supply*ivdd + 1000*supply*10u
+let vdd_d_share_mw = -1000*supply*ivdd_d
+let power_mw = vdd_share_mw + vdd_d_share_mw
+print vdd_share_mw vdd_d_share_mw power_mw
+.endc
+.end
