@@ -1,7 +1,7 @@
 * TIMING
 * The clock starts once the supplies are up. Clock edges cross half the supply at tclock + 50 ps + k period.
 .param period=6.25n freq=20e6 tclock=60n
-.param vcm_bench=0.75
+.param vcm_bench=0.6
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 pwl(0 0 50n {vdd})

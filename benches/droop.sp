@@ -3,7 +3,7 @@ molar-bins channel, one bin read at once and after a 1 us hold
 .include spice/channel.spice
 .include benches/channel_bench.inc
 .include build/bench/droop.inc
-.options method=gear reltol=1e-4
+.options method=gear
 
 * two acquisitions of bin 0 from the clock edge at tschedule, read 10 and 170 cycles after each
 .param tschedule='tclock + 50p + 8*period'
@@ -18,7 +18,7 @@ Rsource vin_source vin 100
 set num_threads=1
 set numdgt=10
 save v(vout)
-tran 50p 1460n
+tran 0.5n 1460n
 
 * vout averaged over cycles 13 to 15 of each readout slot
 let w = 110.05n + (10 + 13)*6.25n

@@ -4,38 +4,39 @@ molar-bins whole channel, warm-up frame and one frame at one delay
 .include benches/channel_bench.inc
 .include benches/sequencer_rtl.inc
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sequencer.vvp"]
-.options method=gear reltol=1e-4
+.options method=gear
 
 * INPUT
 * bench delay for 22.5 degrees at the measured frame
-.param delay='tframe + 510*period + (22.5 - 90)/(360*freq)'
+.param delay='tframe + 90*period + (22.5 - 90)/(360*freq)'
 Bsource vin_source 0 V=0.6 + 0.2*sin(2*pi*freq*(time - delay))
 Rsource vin_source vin 100
 
-* carries the delay, in ns, into the control section
-Vdelay delay_ns 0 {delay*1e9}
+.csparam delay_s={delay} half={vdd/2} frame2_start={tframe + 80*period}
 
 .control
 set num_threads=1
 set numdgt=10
-save v(vdd) v(vout) v(valid) v(vcm) v(xchannel.sum) v(xchannel.phb0) v(delay_ns)
-tran 50p 1146n
+save v(vout) v(valid) v(vcm) v(xchannel.sum) v(xchannel.phb0) v(xchannel.xcore.xpb0.g)
+tran 0.5n 1146n
 
-* logic threshold at half the supply
-meas tran supply find v(vdd) at=100n
-let half = supply/2
-
-* frame 2: its sampling instant t_0 is the clock edge under the fourth fall of phb0
-meas tran phb0_fall when v(xchannel.phb0)=$&half fall=4
+* Frame 2: its sampling instant t_0 is the clock edge under phb0's second fall in the frame.
+* Edges are counted from the frame's start, because the bridges can leave a spurious edge at time 0.
+meas tran phb0_fall when v(xchannel.phb0)=$&half fall=2 from=$&frame2_start
 let frame1_t0 = 60.05n + 6.25n*floor((phb0_fall - 60.05n)/6.25n)
+let frame1_delay = delay_s
 let frequency = 20e6
-let frame1_delay = v(delay_ns)[0]*1n
+
+* clock pin to PB_0 off: its gate within 0.4 V of vcm, about the device's threshold
+let pb0_drive = v(xchannel.xcore.xpb0.g) - v(vcm)
+meas tran pb0_off when pb0_drive=0.4 fall=1 from=$&frame1_t0
+let clk_to_pb0_off_ps = 1e12*(pb0_off - frame1_t0)
 
 * bins: vout averaged over two cycles of each valid window
-meas tran valid_rise0 when v(valid)=$&half rise=5
-meas tran valid_rise1 when v(valid)=$&half rise=6
-meas tran valid_rise2 when v(valid)=$&half rise=7
-meas tran valid_rise3 when v(valid)=$&half rise=8
+meas tran valid_rise0 when v(valid)=$&half rise=1 from=$&frame2_start
+meas tran valid_rise1 when v(valid)=$&half rise=2 from=$&frame2_start
+meas tran valid_rise2 when v(valid)=$&half rise=3 from=$&frame2_start
+meas tran valid_rise3 when v(valid)=$&half rise=4 from=$&frame2_start
 let w = valid_rise0 + 6.25n
 let e = valid_rise0 + 18.75n
 meas tran frame1_x0 avg v(vout) from=$&w to=$&e
@@ -50,14 +51,15 @@ let e = valid_rise3 + 18.75n
 meas tran frame1_x3 avg v(vout) from=$&w to=$&e
 
 * reset residual: v(sum) - v(vcm) a tenth of a cycle before rst opens, eight cycles before valid
+let sum_error = v(xchannel.sum) - v(vcm)
 let w = valid_rise0 - 8.1*6.25n
-meas tran residual0 find v(xchannel.sum,vcm) at=$&w
+meas tran residual0 find sum_error at=$&w
 let w = valid_rise1 - 8.1*6.25n
-meas tran residual1 find v(xchannel.sum,vcm) at=$&w
+meas tran residual1 find sum_error at=$&w
 let w = valid_rise2 - 8.1*6.25n
-meas tran residual2 find v(xchannel.sum,vcm) at=$&w
+meas tran residual2 find sum_error at=$&w
 let w = valid_rise3 - 8.1*6.25n
-meas tran residual3 find v(xchannel.sum,vcm) at=$&w
+meas tran residual3 find sum_error at=$&w
 let residual = vector(4)
 let residual[0] = residual0
 let residual[1] = residual1
@@ -66,6 +68,6 @@ let residual[3] = residual3
 let reset_residual_mv = 1000*vecmax(abs(residual))
 
 print frequency frame1_delay frame1_t0 frame1_x0 frame1_x1 frame1_x2 frame1_x3 > values.txt
-print reset_residual_mv
+print reset_residual_mv clk_to_pb0_off_ps
 .endc
 .end

@@ -1,6 +1,6 @@
 molar-bins sampled noise estimate from .noise, tracking and readout
 .include spice/sampler_core.spice
-.param vcm_bench=0.75 on_track=1 on_read=0
+.param vcm_bench=0.6 on_track=1 on_read=0
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -34,19 +34,16 @@ set numdgt=10
 
 * charge noise on the hold capacitor while bin 0 tracks
 noise v(top0,isl0) vsource dec 20 1k 100g
-setplot noise2
-let track_uv = 1e6*onoise_total
-setplot const
 
 * output noise while bin 0 is read
 alterparam on_track=0
 alterparam on_read=1
 reset
 noise v(vout) vsource dec 20 1k 100g
-setplot noise4
-let read_uv = 1e6*onoise_total
-setplot const
 
+* noise2 holds the tracking integral, the current plot the readout one
+let track_uv = 1e6*noise2.onoise_total
+let read_uv = 1e6*onoise_total
 let sampled_noise_uv = sqrt(track_uv^2 + read_uv^2)
 echo "noise figures are estimates from .noise"
 print track_uv read_uv sampled_noise_uv

@@ -3,7 +3,7 @@ molar-bins channel, pedestals of the four bins with a DC input
 .include spice/channel.spice
 .include benches/channel_bench.inc
 .include build/bench/pedestal.inc
-.options method=gear reltol=1e-4
+.options method=gear
 
 * one acquisition period from the clock edge at tschedule, then the four readout slots
 .param tschedule='tclock + 50p + 8*period'
@@ -16,7 +16,7 @@ Rsource vin_source vin 100
 set num_threads=1
 set numdgt=10
 save v(vout)
-tran 50p 590n
+tran 0.5n 590n
 
 * bin k: vout averaged over cycles 13 to 15 of its slot
 let slot = 0

@@ -4,7 +4,7 @@ molar-bins whole channel, eight delays 45 degrees apart in one transient
 .include benches/channel_bench.inc
 .include benches/sequencer_rtl.inc
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sequencer.vvp"]
-.options method=gear reltol=1e-4
+.options method=gear
 
 * INPUT
 * Frames: 0 warm-up at the last delay, 1 the first delay, 2 the same delay again, 3 to 9 the
@@ -25,26 +25,14 @@ Bsource vin_source 0 V=0.6 + 0.2*sin(2*pi*freq*(time - pwl(time,
 + step7, tau4, step7 + 1n, tau5, step8, tau5, step8 + 1n, tau6, step9, tau6, step9 + 1n, tau7)))
 Rsource vin_source vin 100
 
-* carry the delays, in ns, into the control section
-Vtau0 tau0_ns 0 {tau0*1e9}
-Vtau1 tau1_ns 0 {tau1*1e9}
-Vtau2 tau2_ns 0 {tau2*1e9}
-Vtau3 tau3_ns 0 {tau3*1e9}
-Vtau4 tau4_ns 0 {tau4*1e9}
-Vtau5 tau5_ns 0 {tau5*1e9}
-Vtau6 tau6_ns 0 {tau6*1e9}
-Vtau7 tau7_ns 0 {tau7*1e9}
+.csparam tau0={tau0} tau1={tau1} tau2={tau2} tau3={tau3} tau4={tau4} tau5={tau5} tau6={tau6} tau7={tau7}
+.csparam half={vdd/2} first_frame={tframe}
 
 .control
 set num_threads=1
 set numdgt=10
-save v(vdd) v(vout) v(valid) v(vcm) v(xchannel.phb0) v(xchannel.phb1) v(xchannel.phb2) v(xchannel.phb3)
-+ v(tau0_ns) v(tau1_ns) v(tau2_ns) v(tau3_ns) v(tau4_ns) v(tau5_ns) v(tau6_ns) v(tau7_ns)
-tran 50p 5146n
-
-* logic threshold at half the supply
-meas tran supply find v(vdd) at=100n
-let half = supply/2
+save v(vout) v(valid) v(vcm) v(xchannel.phb0)
+tran 0.5n 5146n
 
 let frequency = 20e6
 let frames = 8
@@ -56,26 +44,26 @@ let n = 1
 while n <= 9
   if n = 1
     set name = frame1
-    let tau_ns = v(tau0_ns)[0]
+    let tau = tau0
   end
   if n = 2
     set name = repeat
-    let tau_ns = v(tau0_ns)[0]
+    let tau = tau0
   end
   if n >= 3
     let row = n - 1
     set name = "frame{$&row}"
     let index = n - 3
-    let tau_ns = v(tau1_ns)[0]*(index = 0) + v(tau2_ns)[0]*(index = 1) + v(tau3_ns)[0]*(index = 2)
-    let tau_ns = tau_ns + v(tau4_ns)[0]*(index = 3) + v(tau5_ns)[0]*(index = 4)
-    let tau_ns = tau_ns + v(tau6_ns)[0]*(index = 5) + v(tau7_ns)[0]*(index = 6)
+    let tau = tau1*(index = 0) + tau2*(index = 1) + tau3*(index = 2) + tau4*(index = 3)
+    let tau = tau + tau5*(index = 4) + tau6*(index = 5) + tau7*(index = 6)
   end
 
-  * t_0: the clock edge under phb0's fall in the second acquisition period
-  let fall = 2*n + 2
-  meas tran phb0_fall_{$&n} when v(xchannel.phb0)=$&half fall=$&fall
+  * t_0: the clock edge under phb0's fall in the second acquisition period. Edges are counted from
+  * the frame's start, because the bridges can leave a spurious edge at time 0.
+  let start = first_frame + n*80*6.25n
+  meas tran phb0_fall_{$&n} when v(xchannel.phb0)=$&half fall=2 from=$&start
   let {$name}_t0 = 60.05n + 6.25n*floor((phb0_fall_{$&n} - 60.05n)/6.25n)
-  let {$name}_delay = tau_ns*1n
+  let {$name}_delay = tau
   print {$name}_delay {$name}_t0 >> values.txt
 
   * v(vcm) at each sampling instant
@@ -98,8 +86,8 @@ while n <= 9
   * bins: vout averaged over two cycles of each valid window
   let k = 0
   while k < 4
-    let rise = 4*n + k + 1
-    meas tran valid_rise_{$&n}_{$&k} when v(valid)=$&half rise=$&rise
+    let rise = k + 1
+    meas tran valid_rise_{$&n}_{$&k} when v(valid)=$&half rise=$&rise from=$&start
     let w = valid_rise_{$&n}_{$&k} + 6.25n
     let e = valid_rise_{$&n}_{$&k} + 18.75n
     meas tran {$name}_x{$&k} avg v(vout) from=$&w to=$&e

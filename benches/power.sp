@@ -4,7 +4,7 @@ molar-bins whole IP with the sequencer's gate netlist, power over one frame
 .include spice/molar_bins.spice
 .include build/seq/sequencer_gates.spice
 .include benches/bench_supplies.inc
-.options method=gear reltol=1e-4
+.options method=gear
 
 * rst_n is released between clock edges; the first frame starts on the edge at tframe
 .param trelease=100n
@@ -24,7 +24,7 @@ Cload vout 0 2p
 set num_threads=1
 set numdgt=10
 save v(vdd) i(vdd) i(vdd_d)
-tran 50p 650n
+tran 0.5n 650n
 
 * one frame from its first clock edge; the bench's 10 uA reference is counted at vdd
 meas tran supply find v(vdd) at=100n

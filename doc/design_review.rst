@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete
+cases through it and reported only faults they could show. All twelve findings were accepted and the
+plan was fixed. A second reading of the fixed plan gave three more cases (R1 to R3). The table names,
+for each, the run or test in this repository that covers it. Figures name the run that made them and
+are on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The bottom-plate switch was in the tracking path but not in the lag budget. At slow an NMOS
+       at vcm has about 0.33 V of gate drive, so a plain switch gives a lag of 19 to 29 degrees.
+     - serious
+     - PB_k is a bootstrapped NMOS of the same cell as BS_k. vcm is driven through 100 ohm and
+       decoupled by 10 pF on chip.
+     - ``tracking`` bench, ``tracking.tau_ps`` at every corner (recorded goal); ``phase.mean_lag_deg``.
+   * - 2
+     - The phase reference was 90 degrees off for a sine source, and offsets were not wrapped before
+       the mean.
+     - serious
+     - The reference is 90 + 360 f (tau - t_0) for the bench's own source. Offsets are wrapped into
+       (-180, 180] before any mean.
+     - ``tests/molar.test``: the bench's source expression at all eight delays gives an offset of 0,
+       offsets of +-0.3 degree at 179.7, 180.3, 225 and 315 degrees stay small, a swapped sign and a
+       swapped x1/x3 pair are caught, and missing, garbled or duplicated bins fail.
+   * - 3
+     - The readout switches could not conduct mid-rail at slow, and a multi-kohm switch in the
+       feedback path costs about 19 degrees of margin.
+     - serious
+     - Every switch is bootstrapped. The island and reset switches use a smaller copy of the cell.
+     - ``ronsweep`` bench at every corner (``ronsweep.ron_max_ohm``, recorded goal); ``loop`` bench
+       with vout at 0.4, 0.6 and 0.8 V (``loop.phase_margin_deg`` and the three levels).
+   * - 4
+     - Other edges landed on the sampling instants, differently for bin 3, each kicking vcm.
+     - serious
+     - Only phb_k's opening edge falls on t_k. rst stays closed whenever no rd_k is closed.
+     - Frame test (``make check-sequencer``) checks that only phb_k moves at t_k; ``phase`` bench
+       prints ``vcm_spread_uv`` (v(vcm) at each t_k, recorded goal); ``pedestal`` prints both axes,
+       whose means over the samples the sign-off report gives beside their sigma.
+   * - 5
+     - The unity-gain reset loop was not checked, and a reset residual carries into the next bin.
+     - minor
+     - The loop bench also runs the reset configuration.
+     - ``loop.reset_margin_deg`` (recorded goal); ``function.reset_residual_mv``, v(sum) - v(vcm)
+       just before rst opens (recorded goal).
+   * - 6
+     - After a phase step the top plates' memory biased the next frame.
+     - serious
+     - Acquisition spans two input periods and keeps the second sample.
+     - ``phase`` bench: the first delay is run twice after a step and ``phase.step_repeat_deg``
+       is their difference (recorded goal).
+   * - 7
+     - A hold that was not a multiple of 8 cycles unlocked the frame from the modulation.
+     - serious
+     - Hold is counted in input periods and latched at the frame start.
+     - Frame test: holds 0 to 9 and 15, a hold changed in the middle of a frame and of a hold,
+       every sampling instant checked modulo 8; the same test on the gate netlist.
+   * - 8
+     - Flip-flops in the sampling edge path made the mean lag fail at slow.
+     - serious
+     - No flip-flop or latch between the clock pin and a sampling edge. Each phb line is one gate
+       driven from the clock pin, and its enables arrive half a cycle early.
+     - ``function.clk_to_pb0_off_ps`` (clock pin to PB_0 off) at every corner; ``edges`` bench
+       (``edges.clk_to_phb0_ps``, recorded goal).
+   * - 9
+     - The model carried no tracking lag.
+     - serious
+     - The model's block runs measure one effective sampling instant per bin.
+     - Not built yet: the model and its agreement row are on the pending list.
+   * - 10
+     - The CPU table left out fault reruns and priced the whole channel low.
+     - serious
+     - The table is redone from measured runs.
+     - The CPU table in the README, from a timed sign-off run.
+   * - 11
+     - The digital power was below what the kit's clock energy alone costs.
+     - serious
+     - At most 16 flip-flops on the clock (the sequencer has 12), no flip-flop or latch in phase_gen,
+       vdd_d split out.
+     - ``power`` bench prints ``vdd_share_mw`` and ``vdd_d_share_mw`` (recorded goals).
+   * - 12
+     - The noise stretch row needs a Miller capacitor of at least 1 pF.
+     - minor
+     - Cc is 1.02 pF.
+     - ``noise`` bench prints the tracking and readout shares (``noise.track_uv``,
+       ``noise.read_uv``), estimates from .noise.
+   * - R1
+     - Eight delays at multiples of 45 degrees cannot see a third-harmonic phase error, which peaks
+       at 22.5 degrees from t_0.
+     - serious
+     - The eight delays start at 22.5 degrees. The model's nonlinearity is to be taken from a block
+       run at each corner.
+     - ``phase`` bench (delays 22.5 + 45 k); the model part is on the pending list.
+   * - R2
+     - Restarting ``run`` shifted the measured phase by a multiple of 45 degrees.
+     - serious
+     - A modulo-8 cycle counter runs freely from reset and frames start only on its boundary, eight
+       cycles after the first clock edge that sees rst_n high, or a multiple of eight later.
+     - Frame test: restarts at all eight clock offsets, every sampling instant checked modulo 8.
+   * - R3
+     - The reset switch's oxide saw about 1.67 V after a low bin, with its gate boosted from vcm.
+     - serious
+     - The reset switch is boosted from vout.
+     - Peak gate-to-channel voltage at fast after a 0.4 V bin, from a readout transient of the
+       multiplexer (see the design notes).

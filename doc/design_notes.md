@@ -1,0 +1,35 @@
+# Design notes
+
+Each note is a failure met while building the first transistor-level channel, with its cause and the fix. Figures name the run that produced them.
+
+## Sequencer
+
+- **phi_3 closed in every hold period.** The first decode took the cycle after the acquisition as "period 2, cycle 0", which every hold period also is. The frame test (`make check-sequencer`) caught phi_3 high in cycle 24, 32 and so on of frames with a hold. The acquisition lines of the next half cycle are now decoded from the current cycle count plus one.
+- **Restarts moved the phase by multiples of 45 degrees in the plan.** Nothing tied a frame's first edge to the modulation. The cycle counter modulo 8 now runs freely from reset, and a frame starts only on its boundary, eight cycles after the first clock edge that sees rst_n high or later. The frame test restarts `run` at all eight clock offsets.
+
+## Bias and amplifier
+
+- **NMOS output conductance barely falls with length on this kit.** At 30 uA, gds stayed at 16 to 23 uS for L from 0.3 to 4 um, so a longer input pair gave 54 to 57 dB. Gain was moved to the second stage: a 300/0.5 um PMOS in weak inversion (gm/Id 16 to 21), with the tail cut from 60 to 40 uA and the sink raised to 150 uA.
+- **A larger second-stage PMOS collapsed the reset margin** to 23 to 33 degrees, because its gate capacitance lowers the second pole. It stays at L = 0.5 um, and a 2 kohm rppd nulling resistor puts a left-half-plane zero near crossover.
+- **vcm moved from 0.75 to 0.60 V.** At slow and -40 C the input range is 0.50 to 0.78 V. At 0.75 V the input device on the mirror side has about 0.1 V of drain-source voltage. 0.60 V is also the input's centre, so a readout step is at most 0.2 V.
+- **1 Tohm level-setting resistors failed at fast.** Leakage into sum at 85 C moved vout by 20 mV in the loop bench. 100 Mohm puts the pole near 3 kHz, still far below crossover.
+- **Recovery from the rail is slow.** With vout at the rail when reset closes, the input pair is in triode and recovery at slow took about 35 ns. The reset phase must start well before the first readout, which the frame gives (rst is closed through acquisition).
+
+## Switches and sampler
+
+- **The boost capacitor was a diode.** The MOS capacitor's pins were in the wrong order for the kit subcircuit (d g s b). The gate reached only in + 0.5 V. With the gate on ct and drain, source and body on cb, Vgs is 0.97 V at slow.
+- **Turn-off was slow with symmetric drivers.** The first cut took 132 ps (typical) and 183 ps (slow) from the phb edge to the switch being off, because the gate can only fall once cb is pulled down. The PB drivers and the cell's own inverter are skewed toward that edge, which gives 65, 88 and 48 ps at typical, slow and fast (`tracking`).
+- **A closed bootstrapped switch has no DC operating point.** The boost capacitor's charge is set by the switching history, so an operating point lands on a leakage balance (gate at 1.14 V at typical, at 0.96 V at slow, which leaves the switch open). The on-resistance sweep therefore closes the switch in a transient and ramps its input. The loop bench represents closed switches by 150 ohm rppd resistors at the cell's worst on-resistance, with the open switches as the real cell.
+- **Floating hold plates broke the operating point of the tracking bench.** Gmin and source stepping failed, and ngspice went on from a transient operating point whose charge then dumped into vcm (tau read 142 instead of 166 ps). `.ic` on the plates fixed it.
+- **Readout switch charge shifted vout by 78 to 112 mV** in a readout transient with the sampling cell in every position. Opening the reset switch pulled sum down by about 50 mV at slow, and closing an island switch drew its 12 um channel's charge from the island and sum. The island and reset switches are now a copy of the cell with a 2 um main device (readout_switch), which still meets 1 kohm near vcm.
+
+## Phase generator
+
+- **Three stages on the sampling path were too slow.** Clock inverter, AOI222 and driver gave 153 to 183 ps at typical, because the 100 ps pin edge costs about 45 ps in the first inverter and each loaded stage 40 to 50 ps. Each phb line is now one complex gate driven from the clock pin, with a 4 um NMOS pair on the sampling edge. The slower buffered clock serves only the other nine lines.
+- **The first AOI222 had a three-PMOS stack on the sampling edge.** Both networks are now three parallel branches of two devices, each clock device paired with its own enable, so the gate neither shorts nor floats while clk and clkb overlap.
+- **Slow legitimate edges counted as glitches.** With the measured switch loads, line edges take up to about 1.1 ns at slow. The edges bench now moves enables 1.0 ns after each clock edge and opens each check window 1.2 ns after the line's own edge. It also injects 200 ps glitches on two rd enables, which the gates mask.
+
+## Benches
+
+- **A failed measurement can look like a value.** A `meas min/max` over a window past the end of the run returned 0 without an error, and a failed `meas` keeps its old value. Every deck uses a name once per run, and the post scripts refuse a missing, duplicated or non-numeric value.
+- **ngspice's `.control` cannot read `.param` values.** `meas ... when v(x)='vdd/2'` fails with `RHS "vdd/2" invalid`. `.csparam` passes the values in.
