@@ -12,18 +12,18 @@ molar-bins whole channel, warm-up frame and one frame at one delay
 Bsource vin_source 0 V=0.6 + 0.2*sin(2*pi*freq*(time - delay))
 Rsource vin_source vin 100
 
-.csparam delay_s={delay} half={vdd/2} frame2_start={tframe + 80*period}
+.csparam delay_s={delay} frame2_start={tframe + 80*period}
 
 .control
 set num_threads=1
 set numdgt=10
 save v(vout) v(valid) v(vcm) v(xchannel.sum) v(xchannel.phb0) v(xchannel.xcore.xpb0.g)
-tran 0.5n 1146n
+tran 0.5n 1086n
 
 * Frame 2: its sampling instant t_0 is the clock edge under phb0's second fall in the frame.
 * Edges are counted from the frame's start, because the bridges can leave a spurious edge at time 0.
 meas tran phb0_fall when v(xchannel.phb0)=$&half fall=2 from=$&frame2_start
-let frame1_t0 = 60.05n + 6.25n*floor((phb0_fall - 60.05n)/6.25n)
+let frame1_t0 = edge0 + cycle*floor((phb0_fall - edge0)/cycle)
 let frame1_delay = delay_s
 let frequency = 20e6
 
@@ -50,15 +50,15 @@ let w = valid_rise3 + 6.25n
 let e = valid_rise3 + 18.75n
 meas tran frame1_x3 avg v(vout) from=$&w to=$&e
 
-* reset residual: v(sum) - v(vcm) a tenth of a cycle before rst opens, eight cycles before valid
+* reset residual: v(sum) - v(vcm) a quarter cycle before rst opens, eight cycles before valid
 let sum_error = v(xchannel.sum) - v(vcm)
-let w = valid_rise0 - 8.1*6.25n
+let w = valid_rise0 - 8.25*6.25n
 meas tran residual0 find sum_error at=$&w
-let w = valid_rise1 - 8.1*6.25n
+let w = valid_rise1 - 8.25*6.25n
 meas tran residual1 find sum_error at=$&w
-let w = valid_rise2 - 8.1*6.25n
+let w = valid_rise2 - 8.25*6.25n
 meas tran residual2 find sum_error at=$&w
-let w = valid_rise3 - 8.1*6.25n
+let w = valid_rise3 - 8.25*6.25n
 meas tran residual3 find sum_error at=$&w
 let residual = vector(4)
 let residual[0] = residual0

@@ -21,13 +21,15 @@ vinj fb vout dc 0 ac {vac}
 iinj 0 fb dc 0 ac {iac}
 
 * FEEDBACK PATH
-* A closed bootstrap_switch cannot be simulated at a DC operating point, because the charge on
-* its boost capacitor is set by the switching history. Closed switches are therefore 150 ohm
-* rppd stand-ins at the cell's worst on-resistance, and open switches are the real cell.
+* A closed bootstrapped switch cannot be simulated at a DC operating point, because the charge on
+* its boost capacitor is set by the switching history. Closed switches are therefore rppd
+* stand-ins at their worst on-resistance (150 ohm for the 12 um cell, 1 kohm for the island
+* switch), and open switches are the real 12 um cell, which puts more capacitance on sum than
+* the 2 um island switch.
 xhold island top cap_cmim w=9.1u l=9.1u m=4
 .if (config == 1)
 xswitch_out fb top 0 rppd w=2u l=0.885u m=1 b=0
-xswitch_island island sum 0 rppd w=2u l=0.885u m=1 b=0
+xswitch_island island sum 0 rppd w=2u l=5.9u m=1 b=0
 xswitch_reset vdd 0 fb sum 0 bootstrap_switch
 .else
 xswitch_out vdd 0 fb top 0 bootstrap_switch

@@ -26,13 +26,13 @@ Bsource vin_source 0 V=0.6 + 0.2*sin(2*pi*freq*(time - pwl(time,
 Rsource vin_source vin 100
 
 .csparam tau0={tau0} tau1={tau1} tau2={tau2} tau3={tau3} tau4={tau4} tau5={tau5} tau6={tau6} tau7={tau7}
-.csparam half={vdd/2} first_frame={tframe}
+.csparam first_frame={tframe}
 
 .control
 set num_threads=1
 set numdgt=10
 save v(vout) v(valid) v(vcm) v(xchannel.phb0)
-tran 0.5n 5146n
+tran 0.5n 5086n
 
 let frequency = 20e6
 let frames = 8
@@ -62,7 +62,7 @@ while n <= 9
   * the frame's start, because the bridges can leave a spurious edge at time 0.
   let start = first_frame + n*80*6.25n
   meas tran phb0_fall_{$&n} when v(xchannel.phb0)=$&half fall=2 from=$&start
-  let {$name}_t0 = 60.05n + 6.25n*floor((phb0_fall_{$&n} - 60.05n)/6.25n)
+  let {$name}_t0 = edge0 + cycle*floor((phb0_fall_{$&n} - edge0)/cycle)
   let {$name}_delay = tau
   print {$name}_delay {$name}_t0 >> values.txt
 

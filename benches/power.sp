@@ -7,8 +7,9 @@ molar-bins whole IP with the sequencer's gate netlist, power over one frame
 .options method=gear
 
 * rst_n is released between clock edges; the first frame starts on the edge at tframe
-.param trelease=100n
-.param tframe='tclock + 50p + 14*period'
+.param trelease=40n
+.param tframe='tclock + 50p + 10*period'
+.csparam frame_start={tframe} frame_end={tframe + 80*period}
 
 * CONTROL AND INPUT
 Vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 100p} {vdd})
@@ -23,15 +24,14 @@ Cload vout 0 2p
 .control
 set num_threads=1
 set numdgt=10
-save v(vdd) i(vdd) i(vdd_d)
-tran 0.5n 650n
+save i(vdd) i(vdd_d)
+tran 0.5n 595n
 
 * one frame from its first clock edge; the bench's 10 uA reference is counted at vdd
-meas tran supply find v(vdd) at=100n
-meas tran ivdd avg i(vdd) from=147.55n to=647.55n
-meas tran ivdd_d avg i(vdd_d) from=147.55n to=647.55n
-let vdd_share_mw = -1000*supply*ivdd + 1000*supply*10u
-let vdd_d_share_mw = -1000*supply*ivdd_d
+meas tran ivdd avg i(vdd) from=$&frame_start to=$&frame_end
+meas tran ivdd_d avg i(vdd_d) from=$&frame_start to=$&frame_end
+let vdd_share_mw = -1000*2*half*ivdd + 1000*2*half*10u
+let vdd_d_share_mw = -1000*2*half*ivdd_d
 let power_mw = vdd_share_mw + vdd_d_share_mw
 print vdd_share_mw vdd_d_share_mw power_mw
 .endc

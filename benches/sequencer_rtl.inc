@@ -1,8 +1,8 @@
 * TIMING
 * rst_n is released between clock edges, so the first frame starts on the edge at tframe,
 * eight cycles after the first edge that sees rst_n high.
-.param trelease=100n
-.param tframe='tclock + 50p + 14*period'
+.param trelease=40n
+.param tframe='tclock + 50p + 10*period'
 
 .subckt sequencer_rtl clk_buf rst_n run hold3 hold2 hold1 hold0
 + phb_lo0 phb_lo1 phb_lo2 phb_lo3 phb_hi0 phb_hi1 phb_hi2 phb_hi3

@@ -11,7 +11,7 @@ Vss vss 0 0
 * vin steps by 10 mV at 9 ns, while BS_0 and PB_0 are both closed
 Vsrc vsrc vss pwl(0 0.6 8.95n 0.6 9.05n 0.61)
 Rsrc vsrc vin 100
-Vcmsrc vcmsrc vss 0.75
+Vcmsrc vcmsrc vss 0.6
 Rcm vcmsrc vcm 100
 Xdecap vcm vss cap_cmim w=81.6u l=81.6u
 

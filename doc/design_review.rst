@@ -36,7 +36,8 @@ are on the schematic.
      - The readout switches could not conduct mid-rail at slow, and a multi-kohm switch in the
        feedback path costs about 19 degrees of margin.
      - serious
-     - Every switch is bootstrapped. The island and reset switches use a smaller copy of the cell.
+     - Every switch is bootstrapped. The island switches use a smaller copy of the cell, boosted
+       from vcm, so that neither their channel nor their boost takes much charge from sum.
      - ``ronsweep`` bench at every corner (``ronsweep.ron_max_ohm``, recorded goal); ``loop`` bench
        with vout at 0.4, 0.6 and 0.8 V (``loop.phase_margin_deg`` and the three levels).
    * - 4

@@ -20,6 +20,7 @@ module sequencer (
 
   localparam logic [3:0] IDLE = 4'd15;
   localparam logic [3:0] LAST = 4'd9;
+  localparam logic [2:0] REFRESH = 3'd4;      // idle or hold cycle in which rst opens
 
   // STATE
   logic [2:0] sub;               // free-running cycle count modulo one input period
@@ -69,8 +70,12 @@ module sequencer (
     return 5'd31;
   endfunction
 
+  function automatic logic holding(input logic [3:0] p, input logic [3:0] h);
+    return p == 4'd2 && h != 4'd0;
+  endfunction
+
   function automatic logic reading(input logic [3:0] p, input logic [3:0] h);
-    return p >= 4'd2 && p <= LAST && !(p == 4'd2 && h != 4'd0);
+    return p >= 4'd2 && p <= LAST && !holding(p, h);
   endfunction
 
   // Slot cycle: 0 to 15 within a readout slot of two periods
@@ -90,7 +95,9 @@ module sequencer (
   endfunction
 
   // Line values in the low half (lo) and in the high half (hi) of the cycle given by a state,
-  // packed as {phb, phi, rd, rst}
+  // packed as {phb, phi, rd, rst}. Outside frames and in hold periods rst stays closed, so the
+  // amplifier never rails, but opens for one cycle each input period: a bootstrapped switch held
+  // closed cannot recharge its boost capacitor, and after power-up it never had one.
   function automatic logic [12:0] low_half(input logic [2:0] s, input logic [3:0] p, input logic [3:0] h);
     logic [4:0] n;
     logic [3:0] j, phb, phi, rd;
@@ -106,7 +113,7 @@ module sequencer (
       end
       if (reading(p, h) && slot(p) == k && j >= 4'd4 && j <= 4'd14) rd[k] = 1'b1;
     end
-    return {phb, phi, rd, !(reading(p, h) && j >= 4'd4)};
+    return {phb, phi, rd, p == IDLE || holding(p, h) ? s != REFRESH : !(reading(p, h) && j >= 4'd4)};
   endfunction
 
   // The acquisition lines of the next cycle follow from this cycle's count, because the cycle after
@@ -125,7 +132,7 @@ module sequencer (
       end
       if (reading(p, h) && slot(p) == k && j >= 4'd5) rd[k] = 1'b1;
     end
-    return {phb, phi, rd, !(reading(p, h) && j >= 4'd4)};
+    return {phb, phi, rd, p == IDLE || holding(p, h) ? s != REFRESH : !(reading(p, h) && j >= 4'd4)};
   endfunction
 
   // OUTPUTS

@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: schedule.tcl SCHEDULE OUT.inc
 # SCHEDULE lines: "LINE ON OFF" in clock cycles from the schedule's first edge, halves allowed
-# (phb0 0.5 2). A line may be given several times. rst is closed wherever no interval says
-# otherwise; its lines give the times it is open.
+# (phb0 0.5 2). A line may be given several times. Every line is low outside its intervals.
 
 lassign $argv schedule_file out_file
 if {$out_file eq ""} {
@@ -47,7 +46,7 @@ proc value {line h} {
             }
         }
     }
-    return [expr {$line eq "rst" ? !$inside : $inside}]
+    return $inside
 }
 
 # Enables change half a nanosecond after the clock edge that precedes their use, with 100 ps edges:

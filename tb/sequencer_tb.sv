@@ -82,6 +82,7 @@ module sequencer_tb;
         if (h >= 2 * (8 * p + 2 * k + 1) && h < 2 * (8 * p + 2 * k + 2) + 1) phi[k] = 1'b1;
       end
       if (h >= 2 * (r + 16 * k + 4) && h < 2 * (r + 16 * k + 16))         rst = 1'b0;
+      if (h >= 32 && h < 2 * r && (h / 2) % 8 == 4)                       rst = 1'b0;
       if (h >= 2 * (r + 16 * k + 4) + 1 && h < 2 * (r + 16 * k + 15) + 1) rd[k] = 1'b1;
     end
     return {phb, phi, rd, rst};
@@ -106,7 +107,7 @@ module sequencer_tb;
     bit          want_valid;
     int          h;
     h = busy ? 2 * (cycle - frame_start) + low_half : -1;
-    want       = busy ? expected(h, frame_hold) : 13'h0001;
+    want       = busy ? expected(h, frame_hold) : {12'h000, cycle % 8 != 4};
     {want_valid, want_bin} = busy ? expected_valid(h, frame_hold) : 3'b000;
     checks++;
     if (line !== want || valid !== want_valid || (want_valid && bin !== want_bin)) begin
@@ -158,57 +159,62 @@ module sequencer_tb;
   end
 
   // SCENARIOS
+  // run and hold are synchronous inputs: they change on a rising edge, like the output of a
+  // register on the same clock, so that a hazard in the gate netlist falls in the high half.
   task automatic wait_cycles(input int n);
-    repeat (n) @(negedge clk);
+    repeat (n) @(posedge clk);
   endtask
 
   task automatic wait_idle();
     wait (!busy);
-    @(negedge clk);
+    @(posedge clk);
   endtask
 
   initial begin
     wait_cycles(3);
+    @(negedge clk);
     rst_n = 1'b1;
 
     // back-to-back frames with every hold from 0 to 9 and the longest one
-    run = 1'b1;
+    run <= 1'b1;
     for (int n = 0; n <= 10; n++) begin
-      hold = n == 10 ? 4'd15 : 4'(n);
+      hold <= n == 10 ? 4'd15 : 4'(n);
       wait (busy && frame_hold == hold);
       wait_cycles(5);
     end
 
     // hold changed in the middle of a frame and in the middle of a hold
-    hold = 4'd3;
+    hold <= 4'd3;
     wait (busy && frame_hold == 3);
     wait_cycles(20);
-    hold = 4'd7;
+    hold <= 4'd7;
     wait_cycles(frame_length(3) - 30);
-    hold = 4'd0;
+    hold <= 4'd0;
     wait (busy && frame_hold == 0);
 
     // restarts at every clock offset
     for (int offset = 0; offset < 8; offset++) begin
-      run = 1'b0;
+      run <= 1'b0;
       wait_idle();
       wait_cycles(13 + offset);
-      run = 1'b1;
+      run <= 1'b1;
       wait (busy);
       wait_cycles(2);
     end
-    run = 1'b0;
+    run <= 1'b0;
     wait_idle();
     wait_cycles(20);
 
     // reset in the middle of a frame
-    run = 1'b1;
+    run <= 1'b1;
     wait (busy);
     wait_cycles(37);
+    @(negedge clk);
     rst_n = 1'b0;
     busy = 0;
     cycle = 0;
     wait_cycles(2);
+    @(negedge clk);
     rst_n = 1'b1;
     wait (busy);
     wait_cycles(frame_length(0) + 10);

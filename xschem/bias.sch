@@ -31,7 +31,7 @@ C {lab_pin.sym} 60 0 0 1 {name=lM0b sig_type=std_logic lab=vss}
 T {mirror unit, 10 uA at Vgs 0.31 to 0.41 V} 70 45 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=R0
 w=0.5e-6
-l=38e-6
+l=7.6e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -42,7 +42,7 @@ N 300 -130 300 -160 {lab=iref}
 C {lab_pin.sym} 300 -160 0 1 {name=lR0p sig_type=std_logic lab=iref}
 N 300 -70 300 -40 {lab=nbias}
 C {lab_pin.sym} 300 -40 0 1 {name=lR0m sig_type=std_logic lab=nbias}
-T {20 kohm, pole near 8 MHz with C0} 370 -55 0 0 0.2 0.2 {layer=8}
+T {4 kohm, 22 ns with C0 and the mirror gates, so the bias is up within 150 ns} 370 -55 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=C0
 model=cap_cmim
 w=26e-6

@@ -80,14 +80,13 @@ C {lab_pin.sym} 430 190 0 1 {name=l57 sig_type=std_logic lab=isl3}
 C {lab_pin.sym} 270 250 0 0 {name=l58 sig_type=std_logic lab=rd3}
 C {lab_pin.sym} 270 170 0 0 {name=l904 sig_type=std_logic lab=vcm}
 T {RESET SWITCH} 800 -600 0 0 0.3 0.3 {}
-T {Boosted from vout, not vcm, because vout can sit at 0.4 V when rst closes.} 800 -575 0 0 0.2 0.2 {}
-C {readout_switch.sym} 900 -450 0 0 {name=xrst}
+T {Boosted from vout, not vcm, because vout can sit at 0.4 V when rst closes. Full size: its charge lands on sum alike for every bin, and a low resistance keeps the reset loop settling within four cycles.} 800 -575 0 0 0.2 0.2 {}
+C {bootstrap_switch.sym} 900 -450 0 0 {name=xrst}
 C {lab_pin.sym} 900 -530 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 -370 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 -450 0 0 {name=l61 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 820 -470 0 0 {name=l61 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 980 -470 0 1 {name=l62 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 820 -410 0 0 {name=l63 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 820 -490 0 0 {name=l905 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 820 -430 0 0 {name=l63 sig_type=std_logic lab=rst}
 T {ESTIMATED WIRE} 800 -200 0 0 0.3 0.3 {}
 C {capa.sym} 850 -100 0 0 {name=C1
 m=1

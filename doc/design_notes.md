@@ -21,7 +21,17 @@ Each note is a failure met while building the first transistor-level channel, wi
 - **Turn-off was slow with symmetric drivers.** The first cut took 132 ps (typical) and 183 ps (slow) from the phb edge to the switch being off, because the gate can only fall once cb is pulled down. The PB drivers and the cell's own inverter are skewed toward that edge, which gives 65, 88 and 48 ps at typical, slow and fast (`tracking`).
 - **A closed bootstrapped switch has no DC operating point.** The boost capacitor's charge is set by the switching history, so an operating point lands on a leakage balance (gate at 1.14 V at typical, at 0.96 V at slow, which leaves the switch open). The on-resistance sweep therefore closes the switch in a transient and ramps its input. The loop bench represents closed switches by 150 ohm rppd resistors at the cell's worst on-resistance, with the open switches as the real cell.
 - **Floating hold plates broke the operating point of the tracking bench.** Gmin and source stepping failed, and ngspice went on from a transient operating point whose charge then dumped into vcm (tau read 142 instead of 166 ps). `.ic` on the plates fixed it.
-- **Readout switch charge shifted vout by 78 to 112 mV** in a readout transient with the sampling cell in every position. Opening the reset switch pulled sum down by about 50 mV at slow, and closing an island switch drew its 12 um channel's charge from the island and sum. The island and reset switches are now a copy of the cell with a 2 um main device (readout_switch), which still meets 1 kohm near vcm.
+- **Readout switch charge shifted vout by 78 to 112 mV** in a readout transient with the sampling cell in every position. Opening the reset switch pulled sum down by about 50 mV at slow, and closing an island switch drew its 12 um channel's charge from the island and sum. The island switches are now a copy of the cell with a 2 um main device (readout_switch), which still meets 1 kohm near vcm.
+- **The island switch charged its boost capacitor from the summing node.** With its bootstrap input on sum, each closing pulled about 30 fC from sum, which read as +60 to +100 mV on every bin in the first whole-channel run. readout_switch has a separate boost reference pin, tied to vcm for the island switches, so the boost charge comes from the driven vcm node and only the 2 um channel's charge is drawn from sum. The common offset on bin 0 fell from +100 to +31 mV at typical.
+- **The reset loop rang and left 1.6 mV after four cycles** with the 2 um switch in the unity-gain loop, and that residual carried into the next bin, so bin 0 (reset since the frame start) read 2 to 3 mV apart from the others in the pedestal bench. The reset switch is the full 12 um cell again. Its charge at opening lands on sum alike for every bin, so it only adds to the common offset.
+
+## Start-up and idle
+
+- **The reset switch never conducted after power-up.** rst was held closed from power-up, so its boost capacitor never had an open phase to charge, and vout sat at 1.0 V while sum was at 0.62 V. A held bootstrapped switch also loses its boost (0.16 mV/ns at fast). In idle, rst now stays closed and opens for one cycle each input period (cycle 4 of the modulo-8 count), which refreshes the boost and keeps the amplifier out of the rail between frames. Opening rst in idle instead, as the plan's timing table reads, railed vout and the first readout after idle came out of a reset that had not recovered (33 mV of apparent droop in the droop bench).
+- **Droop read 2.48 mV at fast against 2.0 mV.** The floating plates drift together by about 24 mV over the 1 us hold, which nearly cancels in the held charge. The rest came from the reset switch, held closed through the whole hold: its boosted gate sagged by about 0.18 V, so its channel charge at opening, and with it the common offset of the bin read after the hold, was not that of a bin read at once. rst now opens for one cycle in each input period of a hold too, as in idle. No sampling instant lies in a hold period. Droop then read 0.72 mV at fast (`signoff sim ... droop --corner fast`).
+- **The bias took about 0.5 us to settle after power-up.** The 20 kohm filter resistor drove 5.6 pF (its own 1 pF and the gates of the tail and sink mirrors), so the amplifier was still starved when the pedestal bench read bin 0 and bin 0 came out 12 mV low. The resistor is 4 kohm now, a 22 ns time constant.
+
+- **A hazard in the gate netlist reached a lo enable.** The frame test on the synthesised netlist saw rd_lo[3] pulse for zero time when `hold` changed at a falling edge. lo does not depend on hold, but the mapped logic shares nodes with the next-state logic. run and hold are now defined as synchronous inputs that change just after a rising edge, where every lo enable is masked by clkb, and the test drives them so.
 
 ## Phase generator
 

@@ -1,0 +1,86 @@
+# molar-bins
+
+molar-bins is a four-phase bootstrapped sample-and-hold on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 85 C). It samples the emitted-light monitor waveform of an indirect time-of-flight illuminator in four bins 90 degrees apart within one 20 MHz period, holds them on 0.5 pF MIM capacitors with bottom-plate sampling, and reads them out one at a time through one flip-around amplifier. The depth-sensor chip computes phi = atan2(x1 - x3, x0 - x2) from the bins (the 4-bin rule in "Study and Design of Integrated Laser Diode Driver for 3D-Depth Sensing Applications", Appendix A.3.3) and tracks the driver's phase drift. Matching between bins is what the design is built around, and nothing is trimmed.
+
+```
+ vin ──┬──────────┬──────────┬──────────┐
+     [BS0]      [BS1]      [BS2]      [BS3]      bootstrapped NMOS, phi_k
+       │ top0     │ top1     │ top2     │ top3
+      ═╪═ C0     ═╪═ C1     ═╪═ C2     ═╪═ C3    0.5 pF cap_cmim, 4 x 125 fF each
+       │ isl0     │ isl1     │ isl2     │ isl3     islands (MIM top plate)
+ vcm ─[PB0]──────[PB1]──────[PB2]──────[PB3]      bootstrapped NMOS, phb_k (sampling edge)
+  ═ 10 pF
+            readout_mux: isl_k -rd_k- sum, top_k -rd_k- vout, sum -rst- vout
+                         sum -> ota(-), vcm -> ota(+), ota out = vout (2 pF next stage)
+ clk ─> phase_gen (one gate per line, no flip-flop) <─ sequencer enables (lo, hi per line)
+```
+
+## Results
+
+Every figure below is on the schematic (no block is drawn yet), with junction areas and estimated wire loads. Each names the bench that produced it, all from `signoff sim signoff/molar_bins.toml BENCH` on the committed sources.
+
+RESULTS_TABLE
+
+Rows not met, and parts not built yet, are listed in `signoff/pending` with their reasons. CI prints that list.
+
+## Use
+
+```
+make          # builds every netlist, the sequencer and the bench schedules, then runs the whole channel at typical and prints four bins and a phase
+make test     # everything CI runs: the Tcl tests, the sequencer tests, and signoff run on signoff/molar_bins.toml
+```
+
+`signoff` is a required tool. It judges the project and builds nothing. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Also needed, from the machine image: ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog 13, Yosys with read_slang, tclsh with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages it uses and checks for the rest.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | analog supply, 1.08 to 1.32 V |
+| vdd_d | supply | supply of phase_gen and the sequencer, at vdd |
+| vss | supply | ground |
+| vin | input | monitor waveform, 0.4 to 0.8 V |
+| vcm | input | common-mode reference, 0.60 V, driven through about 100 ohm (decoupled by 10 pF inside) |
+| iref | input | 10 uA reference current sunk into the IP |
+| clk | input | 160 MHz clock |
+| rst_n | input | asynchronous reset, active low |
+| run | input | frames run back to back while high; synchronous to clk |
+| hold[3:0] | input | extra input periods between the last sample and the first readout, latched at the frame start; synchronous to clk |
+| vout | output | held bin, valid while `valid` is high |
+| bin[1:0] | output | bin on vout |
+| valid | output | vout settled |
+
+run and hold must change only just after a rising edge of clk, as from a register on the same clock.
+
+## Timing
+
+A frame is 80 + 8 hold cycles of clk (T = 6.25 ns), ten input periods with no hold. Frames start only on the boundary of a cycle counter modulo 8 that runs freely from reset, so restarting `run` never moves the phase. The first frame starts on the eighth rising edge after the first one that sees rst_n high, or a multiple of eight edges later.
+
+| Signal | High from (cycle) | Until (cycle) |
+|---|---|---|
+| phb_k (PB_k closed) | 8p + 2k + 0.5 | 8p + 2k + 2; at p = 1 the sampling instant t_k = 10 + 2k |
+| phi_k (BS_k closed) | 8p + 2k + 1 | 8p + 2k + 2.5 |
+| rst | the frame start, and 16 + 16k | 16 + 16k + 4 |
+| rd_k | 16 + 16k + 4.5 | 16 + 16k + 15.5 |
+| valid, bin = k | 16 + 16k + 12 | 16 + 16k + 15.5 |
+
+Here p = 0, 1 are the two acquisition periods and k = 0 to 3 the bins. With a hold of N periods the readout rows move by 8N cycles. Between frames and in hold periods rst stays closed but opens for cycle 4 of every input period, which recharges its boost capacitor.
+
+## CPU time
+
+CPU_TABLE
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf blocks: bias, ota, bootstrap_switch, readout_mux (with readout_switch), phase_gen (with sample_gate and edge_gate) |
+| `spice/` | sampler_core, channel and molar_bins, hand-written above the leaf blocks |
+| `rtl/`, `tb/` | the sequencer and its frame test |
+| `benches/` | ngspice decks, their post script and the bench schedules |
+| `tcl/molar/` | phase and pedestal arithmetic used by the post script |
+| `scripts/` | Yosys script, gate netlist to SPICE, schedule generator |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes and the design review table |
