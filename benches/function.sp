@@ -17,7 +17,7 @@ Rsource vin_source vin 100
 .control
 set num_threads=1
 set numdgt=10
-save v(vout) v(valid) v(vcm) v(xchannel.sum) v(xchannel.phb0) v(xchannel.xcore.xpb0.g)
+save v(vout) v(valid) v(vcm) v(xchannel.sum) v(xchannel.phb0) v(xchannel.xcore.xpb0.g) v(xchannel.xmux.xrst.g)
 tran 0.5n 1086n
 
 * Frame 2: its sampling instant t_0 is the clock edge under phb0's second fall in the frame.
@@ -66,6 +66,11 @@ let residual[1] = residual1
 let residual[2] = residual2
 let residual[3] = residual3
 let reset_residual_mv = 1000*vecmax(abs(residual))
+
+* reset switch oxide: its gate against the lower of its two ends, over frame 2
+let low_end = v(vout)*(v(vout) < v(xchannel.sum)) + v(xchannel.sum)*(v(vout) >= v(xchannel.sum))
+let rst_gate_drive = v(xchannel.xmux.xrst.g) - low_end
+meas tran rst_oxide_v max rst_gate_drive from=$&frame2_start
 
 print frequency frame1_delay frame1_t0 frame1_x0 frame1_x1 frame1_x2 frame1_x3 > values.txt
 print reset_residual_mv clk_to_pb0_off_ps

@@ -28,6 +28,10 @@ Cload vout 0 2p
 * The summing node has no DC path in readout. 1 Tohm sets it and adds no noise in the band.
 Rdc vout sum 1T noisy=0
 
+* The boost nodes of the open switches float at DC, and at slow the operating point fails
+* without a path. 1 Tohm from every node gives them one.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 set numdgt=10

@@ -19,10 +19,13 @@ molar-bins whole channel, eight delays 45 degrees apart in one transient
 .param step1='tframe + 40*period' step3='step1 + 2*frame_length' step4='step3 + frame_length'
 .param step5='step4 + frame_length' step6='step5 + frame_length' step7='step6 + frame_length'
 .param step8='step7 + frame_length' step9='step8 + frame_length'
-Bsource vin_source 0 V=0.6 + 0.2*sin(2*pi*freq*(time - pwl(time,
-+ 0, tau7, step1, tau7, step1 + 1n, tau0, step3, tau0, step3 + 1n, tau1,
-+ step4, tau1, step4 + 1n, tau2, step5, tau2, step5 + 1n, tau3, step6, tau3, step6 + 1n, tau4,
-+ step7, tau4, step7 + 1n, tau5, step8, tau5, step8 + 1n, tau6, step9, tau6, step9 + 1n, tau7)))
+* the delay in ns, stepped between frames; a PWL source takes parameters, a B-source pwl() does not
+Vdelay delay_ns 0 pwl(0 {tau7*1e9} {step1} {tau7*1e9} {step1 + 1n} {tau0*1e9}
++ {step3} {tau0*1e9} {step3 + 1n} {tau1*1e9} {step4} {tau1*1e9} {step4 + 1n} {tau2*1e9}
++ {step5} {tau2*1e9} {step5 + 1n} {tau3*1e9} {step6} {tau3*1e9} {step6 + 1n} {tau4*1e9}
++ {step7} {tau4*1e9} {step7 + 1n} {tau5*1e9} {step8} {tau5*1e9} {step8 + 1n} {tau6*1e9}
++ {step9} {tau6*1e9} {step9 + 1n} {tau7*1e9})
+Bsource vin_source 0 V=0.6 + 0.2*sin(2*pi*freq*(time - v(delay_ns)*1e-9))
 Rsource vin_source vin 100
 
 .csparam tau0={tau0} tau1={tau1} tau2={tau2} tau3={tau3} tau4={tau4} tau5={tau5} tau6={tau6} tau7={tau7}

@@ -41,7 +41,7 @@ module sequencer (
       if (period == IDLE || period == LAST) begin
         period_next = run ? 4'd0 : IDLE;
         hold_next   = run ? hold : 4'd0;
-      end else if (period == 4'd2 && hold_left != 4'd0) begin
+      end else if (holding(period, hold_left)) begin
         hold_next   = hold_left - 4'd1;
       end else begin
         period_next = period + 4'd1;
@@ -94,45 +94,30 @@ module sequencer (
     return reading(p, h) && j >= first && j <= last;
   endfunction
 
-  // Line values in the low half (lo) and in the high half (hi) of the cycle given by a state,
-  // packed as {phb, phi, rd, rst}. Outside frames and in hold periods rst stays closed, so the
-  // amplifier never rails, but opens for one cycle each input period: a bootstrapped switch held
-  // closed cannot recharge its boost capacitor, and after power-up it never had one.
-  function automatic logic [12:0] low_half(input logic [2:0] s, input logic [3:0] p, input logic [3:0] h);
-    logic [4:0] n;
-    logic [3:0] j, phb, phi, rd;
-    n   = acquisition_cycle(s, p);
-    j   = slot_cycle(s, p);
+  // Line values in one half cycle, packed as {phb, phi, rd, rst}. The half cycle is counted twice
+  // from the start of the acquisition (63 outside it) and from the start of the readout slot: the
+  // high half of cycle n is 2n, its low half 2n + 1. Outside frames and in hold periods rst stays
+  // closed, so the amplifier never rails, but opens for one cycle each input period: a
+  // bootstrapped switch held closed cannot recharge its boost capacitor, and after power-up it
+  // never had one.
+  function automatic logic [12:0] line_values(input logic [5:0] a, input logic [4:0] r,
+                                              input logic [2:0] s, input logic [3:0] p,
+                                              input logic [3:0] h);
+    logic [3:0] phb, phi, rd;
+    logic       rst;
     phb = '0;
     phi = '0;
     rd  = '0;
     for (int k = 0; k < 4; k++) begin
       for (int q = 0; q < 2; q++) begin
-        if (n == 8*q + 2*k || n == 8*q + 2*k + 1) phb[k] = 1'b1;
-        if (n == 8*q + 2*k + 1)                   phi[k] = 1'b1;
+        if (a >= 2 * (8 * q + 2 * k) + 1 && a < 2 * (8 * q + 2 * k + 2))     phb[k] = 1'b1;
+        if (a >= 2 * (8 * q + 2 * k + 1) && a < 2 * (8 * q + 2 * k + 2) + 1) phi[k] = 1'b1;
       end
-      if (reading(p, h) && slot(p) == k && j >= 4'd4 && j <= 4'd14) rd[k] = 1'b1;
+      if (reading(p, h) && slot(p) == k && r >= 5'd9 && r < 5'd31) rd[k] = 1'b1;
     end
-    return {phb, phi, rd, p == IDLE || holding(p, h) ? s != REFRESH : !(reading(p, h) && j >= 4'd4)};
-  endfunction
-
-  // The acquisition lines of the next cycle follow from this cycle's count, because the cycle after
-  // the acquisition (where phi_3 is still closed) looks like every hold period to the next state.
-  function automatic logic [12:0] high_half(input logic [4:0] n, input logic [2:0] s, input logic [3:0] p,
-                                            input logic [3:0] h);
-    logic [3:0] j, phb, phi, rd;
-    j   = slot_cycle(s, p);
-    phb = '0;
-    phi = '0;
-    rd  = '0;
-    for (int k = 0; k < 4; k++) begin
-      for (int q = 0; q < 2; q++) begin
-        if (n == 8*q + 2*k + 1)                       phb[k] = 1'b1;
-        if (n == 8*q + 2*k + 1 || n == 8*q + 2*k + 2) phi[k] = 1'b1;
-      end
-      if (reading(p, h) && slot(p) == k && j >= 4'd5) rd[k] = 1'b1;
-    end
-    return {phb, phi, rd, p == IDLE || holding(p, h) ? s != REFRESH : !(reading(p, h) && j >= 4'd4)};
+    if (p == IDLE || holding(p, h)) rst = s != REFRESH;
+    else                            rst = !(reading(p, h) && r >= 5'd8);
+    return {phb, phi, rd, rst};
   endfunction
 
   // OUTPUTS
@@ -140,11 +125,15 @@ module sequencer (
   logic [4:0]  acquisition_now;
   logic        valid_l;
 
+  // The acquisition half cycles of the next cycle follow from this cycle's count, because the
+  // cycle after the acquisition (where phi_3 is still closed) looks like every hold period to the
+  // next state.
   always_comb begin
     acquisition_now = acquisition_cycle(sub, period);
-    low_now   = low_half(sub, period, hold_left);
-    high_next = high_half(acquisition_now == 5'd31 ? 5'd31 : acquisition_now + 5'd1,
-                          sub_next, period_next, hold_next);
+    low_now   = line_values(acquisition_now == 5'd31 ? 6'd63 : 6'(2 * acquisition_now + 1),
+                            5'(2 * slot_cycle(sub, period) + 1), sub, period, hold_left);
+    high_next = line_values(acquisition_now == 5'd31 ? 6'd63 : 6'(2 * acquisition_now + 2),
+                            5'(2 * slot_cycle(sub_next, period_next)), sub_next, period_next, hold_next);
   end
 
   // Transparent while clk is low, so each hi enable is settled a half cycle before the rising edge

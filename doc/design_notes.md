@@ -41,5 +41,9 @@ Each note is a failure met while building the first transistor-level channel, wi
 
 ## Benches
 
+- **The first whole-channel run put the bins in the wrong slots.** The bridges from the sequencer RTL leave a spurious edge on `valid` and on the phase lines at time 0, so counting edges from the start of the run was off by two and the bins came out inverted. Every deck now counts edges from the start of the frame it measures.
+- **The noise bench found no operating point at slow.** The boost nodes of the open switches float at DC. `.options rshunt=1e12` gives every node a 1 Tohm path to ground. At slow the operating point then leaves the tracking switches barely on, so the tracking share at slow (62.7 uV) comes out below kT/C at -40 C (about 76 uV) and is an underestimate. At typical the share equals kT/C (90.8 uV), and fast is the largest figure.
+- **A short pedestal schedule biased bin 0.** Slots of 10 cycles with one cycle of reset left about 1.6 mV of reset residual in bins 1 to 3 but not in bin 0, which had been reset since the start. The pedestal bench now uses the product's 16-cycle slots and an initial reset as in the sequencer's idle.
+
 - **A failed measurement can look like a value.** A `meas min/max` over a window past the end of the run returned 0 without an error, and a failed `meas` keeps its old value. Every deck uses a name once per run, and the post scripts refuse a missing, duplicated or non-numeric value.
 - **ngspice's `.control` cannot read `.param` values.** `meas ... when v(x)='vdd/2'` fails with `RHS "vdd/2" invalid`. `.csparam` passes the values in.
