@@ -50,15 +50,15 @@ let w = valid_rise3 + 6.25n
 let e = valid_rise3 + 18.75n
 meas tran frame1_x3 avg v(vout) from=$&w to=$&e
 
-* reset residual: v(sum) - v(vcm) a quarter cycle before rst opens, eight cycles before valid
+* reset residual: v(sum) - v(vcm) a quarter cycle before rst opens at cycle 20 + 16k of frame 2
 let sum_error = v(xchannel.sum) - v(vcm)
-let w = valid_rise0 - 8.25*6.25n
+let w = frame2_start + 19.75*cycle
 meas tran residual0 find sum_error at=$&w
-let w = valid_rise1 - 8.25*6.25n
+let w = frame2_start + 35.75*cycle
 meas tran residual1 find sum_error at=$&w
-let w = valid_rise2 - 8.25*6.25n
+let w = frame2_start + 51.75*cycle
 meas tran residual2 find sum_error at=$&w
-let w = valid_rise3 - 8.25*6.25n
+let w = frame2_start + 67.75*cycle
 meas tran residual3 find sum_error at=$&w
 let residual = vector(4)
 let residual[0] = residual0
@@ -66,13 +66,14 @@ let residual[1] = residual1
 let residual[2] = residual2
 let residual[3] = residual3
 let reset_residual_mv = 1000*vecmax(abs(residual))
+let reset_spread_mv = 1000*(vecmax(residual) - vecmin(residual))
 
 * reset switch oxide: its gate against the lower of its two ends, over frame 2
-let low_end = v(vout)*(v(vout) < v(xchannel.sum)) + v(xchannel.sum)*(v(vout) >= v(xchannel.sum))
+let low_end = v(vout)*(v(vout) lt v(xchannel.sum)) + v(xchannel.sum)*(v(vout) ge v(xchannel.sum))
 let rst_gate_drive = v(xchannel.xmux.xrst.g) - low_end
 meas tran rst_oxide_v max rst_gate_drive from=$&frame2_start
 
 print frequency frame1_delay frame1_t0 frame1_x0 frame1_x1 frame1_x2 frame1_x3 > values.txt
-print reset_residual_mv clk_to_pb0_off_ps
+print reset_residual_mv reset_spread_mv clk_to_pb0_off_ps
 .endc
 .end

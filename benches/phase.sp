@@ -57,8 +57,8 @@ while n <= 9
     let row = n - 1
     set name = "frame{$&row}"
     let index = n - 3
-    let tau = tau1*(index = 0) + tau2*(index = 1) + tau3*(index = 2) + tau4*(index = 3)
-    let tau = tau + tau5*(index = 4) + tau6*(index = 5) + tau7*(index = 6)
+    let tau = tau1*(index eq 0) + tau2*(index eq 1) + tau3*(index eq 2) + tau4*(index eq 3)
+    let tau = tau + tau5*(index eq 4) + tau6*(index eq 5) + tau7*(index eq 6)
   end
 
   * t_0: the clock edge under phb0's fall in the second acquisition period. Edges are counted from
@@ -79,12 +79,12 @@ while n <= 9
       let vcm_low = vcm_now
       let vcm_high = vcm_now
     end
-    let vcm_low = vcm_low*(vcm_low <= vcm_now) + vcm_now*(vcm_now < vcm_low)
-    let vcm_high = vcm_high*(vcm_high >= vcm_now) + vcm_now*(vcm_now > vcm_high)
+    let vcm_low = vcm_low*(vcm_low le vcm_now) + vcm_now*(vcm_now lt vcm_low)
+    let vcm_high = vcm_high*(vcm_high ge vcm_now) + vcm_now*(vcm_now gt vcm_high)
     let k = k + 1
   end
   let spread = vcm_high - vcm_low
-  let vcm_spread = vcm_spread*(vcm_spread >= spread) + spread*(spread > vcm_spread)
+  let vcm_spread = vcm_spread*(vcm_spread ge spread) + spread*(spread gt vcm_spread)
 
   * bins: vout averaged over two cycles of each valid window
   let k = 0

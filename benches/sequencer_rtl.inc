@@ -11,9 +11,10 @@
 + rst_lo rst_hi bin1 bin0 valid
 
 * One threshold at half the supply, so that the clock passes no unknown state and each edge is seen once.
+* The bridges' own delays default to 1 ns; 100 ps stands for the gates the RTL replaces.
 * The deck defines the model sequencer_rtl with the compiled RTL.
 Ain [clk_buf rst_n run hold3 hold2 hold1 hold0] [dclk drst_n drun dhold3 dhold2 dhold1 dhold0] sequencer_in
-.model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 
 Artl [dclk drst_n drun dhold3 dhold2 dhold1 dhold0]
 + [dphb_lo3 dphb_lo2 dphb_lo1 dphb_lo0 dphb_hi3 dphb_hi2 dphb_hi1 dphb_hi0

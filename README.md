@@ -19,7 +19,31 @@ molar-bins is a four-phase bootstrapped sample-and-hold on IHP SG13G2 (sg13_lv d
 
 Every figure below is on the schematic (no block is drawn yet), with junction areas and estimated wire loads. Each names the bench that produced it, all from `signoff sim signoff/molar_bins.toml BENCH` on the committed sources.
 
-RESULTS_TABLE
+| Row (limit) | typical | slow | fast | Bench |
+|---|---|---|---|---|
+| Main function: phase offset at one delay (at most 2.5 deg) | 0.69 | 0.72 | 0.63 | function |
+| Phase error at eight delays, mean removed (at most 0.5 deg) | 0.046 | 0.023 | 0.050 | phase |
+| Mean phase lag (at most 2.0 deg) | 0.68 | 0.72 | 0.63 | phase |
+| Pedestal mismatch, I and Q, sigma of 16 samples (at most 0.8 mV) | 0.19, 0.21 | CI | CI | pedestal |
+| Droop over 1 us at 85 C (at most 2 mV) | | | 0.72 | droop |
+| Phase margin, flip-around with 2 pF (at least 55 deg) | 66.8 | 69.4 | 63.7 | loop |
+| Power, sequencer included (at most 0.6 mW) | 0.392 | | | power |
+| Stretch: sampled noise, estimate from .noise (at most 150 uV) | 106 | 79 | 121 | noise |
+
+The phase figures at all three corners come from the phase bench's own values file, through its post script run by hand, because the deck's last control lines failed on that run (a comparison that ngspice took as a redirection). The model's rows, the logic rows and the drawn core are not built yet.
+
+Other figures from the same runs:
+
+| Figure | typical | slow | fast | Bench |
+|---|---|---|---|---|
+| Clock pin to PB_0 off (ps) | 122 | 176 | 96 | function |
+| Tracking time constant of bin 0 (ps) | 213 | 312 | 171 | tracking |
+| Bootstrapped switch on-resistance, worst over 0.35 to 0.85 V (ohm) | 82 | 126 | 71 | ronsweep |
+| Reset loop phase margin, beta = 1 (deg) | 55.8 | 54.7 | 52.6 | loop |
+| Clock pin to phb0 falling, phase_gen alone (ps) | 52 | 72 | 42 | edges |
+| Two frames after a 45 degree step, difference (deg) | 0.0005 | 0.0008 | 0.008 | phase |
+| Power on vdd and on vdd_d (mW) | 0.218, 0.173 | | | power |
+| Noise, tracking and readout shares (uV) | 90.8, 55.5 | 62.7, 48.8 | 104.7, 61.4 | noise |
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` with their reasons. CI prints that list.
 
@@ -70,7 +94,19 @@ Here p = 0, 1 are the two acquisition periods and k = 0 to 3 the bins. With a ho
 
 ## CPU time
 
-CPU_TABLE
+Each simulation runs on one thread, and signoff runs eight at a time. The CPU time of one run, user time, from `signoff sim` on this machine:
+
+| Bench | Runs in CI | CPU per run |
+|---|---|---|
+| phase (5.1 us, ten frames) | 3 | 30 min |
+| power (0.6 us, sequencer as kit cells) | 1 | 12 min |
+| function (1.1 us, two frames) | 3 | 5 min |
+| droop (1.5 us) | 1 | 3.5 min |
+| pedestal (0.6 us) | 48 | 1.5 min |
+| edges | 3 | 50 s |
+| tracking, loop, ronsweep, noise | 3 each | under 10 s |
+
+CI_TIME
 
 ## Layout of the repository
 
