@@ -42,6 +42,8 @@ Each note is a failure met while building the first transistor-level channel, wi
 ## Benches
 
 - **The first whole-channel run put the bins in the wrong slots.** The bridges from the sequencer RTL leave a spurious edge on `valid` and on the phase lines at time 0, so counting edges from the start of the run was off by two and the bins came out inverted. Every deck now counts edges from the start of the frame it measures.
+- **ngspice took a comparison as a redirection.** In the phase deck, `let x = a*(a >= b) + ...` wrote files named `vcm_high)` and failed the deck's last lines after 30 minutes of transient at each corner. The control sections use `ge`, `gt`, `lt` and `le`. The figures of that run were taken from its values file by running the post script by hand.
+- **The reset residual was read after rst opened.** It was timed from `valid`, which rises about 2 ns after its clock edge because the adc_bridge into the sequencer RTL has a default delay of 1 ns, so the reading fell just after the 45 mV step that the reset switch's charge puts on sum. The residual is now read from the frame's own clock edges, and the bridges into the RTL have 100 ps delays. The residual then reads +2.8 to +3.9 mV at typical, which is mostly the amplifier's offset (+3.7 mV in unity gain).
 - **The noise bench found no operating point at slow.** The boost nodes of the open switches float at DC. `.options rshunt=1e12` gives every node a 1 Tohm path to ground. At slow the operating point then leaves the tracking switches barely on, so the tracking share at slow (62.7 uV) comes out below kT/C at -40 C (about 76 uV) and is an underestimate. At typical the share equals kT/C (90.8 uV), and fast is the largest figure.
 - **A short pedestal schedule biased bin 0.** Slots of 10 cycles with one cycle of reset left about 1.6 mV of reset residual in bins 1 to 3 but not in bin 0, which had been reset since the start. The pedestal bench now uses the product's 16-cycle slots and an initial reset as in the sequencer's idle.
 
