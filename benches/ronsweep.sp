@@ -1,11 +1,14 @@
-On-resistance of bootstrap_switch over the input range
+On-resistance of bootstrap_switch and readout_switch over the input range
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* SWITCH
+* SWITCHES
+* readout_switch is boosted from vcm, as the island switches are
 Xdut vdd vss in out on bootstrap_switch
+Xisland vdd vss vcm in island on readout_switch
+Vcm vcm vss 0.6
 
 * STIMULUS
 * on is low for the first nanosecond because the boost capacitor charges only while the switch is open
@@ -13,9 +16,10 @@ Von on vss pwl(0 0 1n 0 1.1n {vdd})
 Vin in vss pwl(0 0.35 4n 0.35 44n 0.85 46n 0.85)
 * out sits 10 mV below in, so the switch current gives Ron directly
 Vtest out in -10m
+Vtest_island island in -10m
 
 .option method=gear reltol=1e-4
-.save v(in) i(Vtest)
+.save v(in) i(Vtest) i(Vtest_island)
 
 .control
 set num_threads=1
@@ -32,6 +36,16 @@ if ron_max > 0 and ron_min > 0
   let ron_min_ohm = ron_min
   echo "ron_max_ohm = $&ron_max_ohm"
   echo "ron_min_ohm = $&ron_min_ohm"
+end
+
+* The island switch has sum, near vcm, at one end and the island at the other, which sits below
+* vcm once its top plate has stepped down, so its window ends at 0.70 V.
+let ron_island = 0.01 / i(Vtest_island)
+let island_max = -1
+meas tran island_max max ron_island from=5n to=32n
+if island_max > 0
+  let island_ron_max_ohm = island_max
+  echo "island_ron_max_ohm = $&island_ron_max_ohm"
 end
 .endc
 .end
