@@ -38,8 +38,9 @@ are on the schematic.
      - serious
      - Every switch is bootstrapped. The island switches use a smaller copy of the cell, boosted
        from vcm, so that neither their channel nor their boost takes much charge from sum.
-     - ``ronsweep`` bench at every corner (``ronsweep.ron_max_ohm``, recorded goal); ``loop`` bench
-       with vout at 0.4, 0.6 and 0.8 V (``loop.phase_margin_deg`` and the three levels).
+     - ``ronsweep`` bench at every corner for both switch cells (``ronsweep.ron_max_ohm`` and
+       ``ronsweep.island_ron_max_ohm``, recorded goals); ``loop`` bench with vout at 0.4, 0.6 and
+       0.8 V (``loop.phase_margin_deg`` and the three levels).
    * - 4
      - Other edges landed on the sampling instants, differently for bin 3, each kicking vcm.
      - serious
@@ -111,5 +112,5 @@ are on the schematic.
      - The reset switch's oxide saw about 1.67 V after a low bin, with its gate boosted from vcm.
      - serious
      - The reset switch is boosted from vout.
-     - Peak gate-to-channel voltage at fast after a 0.4 V bin, from a readout transient of the
-       multiplexer (see the design notes).
+     - ``function.rst_oxide_v`` (recorded goal): the reset switch's gate against the lower of its two
+       ends over a frame, at every corner.

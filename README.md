@@ -39,6 +39,7 @@ Other figures from the same runs:
 | Clock pin to PB_0 off (ps) | 122 | 176 | 96 | function |
 | Tracking time constant of bin 0 (ps) | 213 | 312 | 171 | tracking |
 | Bootstrapped switch on-resistance, worst over 0.35 to 0.85 V (ohm) | 82 | 126 | 71 | ronsweep |
+| Island switch on-resistance, worst over 0.35 to 0.70 V (ohm) | 529 | 888 | 443 | ronsweep |
 | Reset loop phase margin, beta = 1 (deg) | 55.8 | 54.7 | 52.6 | loop |
 | Clock pin to phb0 falling, phase_gen alone (ps) | 52 | 72 | 42 | edges |
 | Two frames after a 45 degree step, difference (deg) | 0.0005 | 0.0008 | 0.008 | phase |
@@ -112,7 +113,7 @@ CI_TIME
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf blocks: bias, ota, bootstrap_switch, readout_mux (with readout_switch), phase_gen (with sample_gate and edge_gate) |
+| `xschem/` | leaf blocks: bias, ota, bootstrap_switch, readout_switch, readout_mux, phase_gen (with sample_gate and edge_gate) |
 | `spice/` | sampler_core, channel and molar_bins, hand-written above the leaf blocks |
 | `rtl/`, `tb/` | the sequencer and its frame test |
 | `benches/` | ngspice decks, their post script and the bench schedules |
