@@ -12,7 +12,7 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 CONFIG := signoff/molar_bins.toml
 
-.PHONY: all build netlist sequencer schedules check-tcl check-sequencer test signoff setup clean
+.PHONY: all build netlist sequencer schedules check-tcl check-sequencer test signoff review setup clean
 
 all: build
 	signoff sim $(CONFIG) function --corner typical
@@ -77,6 +77,10 @@ test: build
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# block benches of the design review that no row uses, at every corner
+review: build
+	for bench in ronsweep tracking edges; do signoff sim $(CONFIG) $$bench || exit 1; done
 
 # Developer copy of the locked limits; CI uses the committed copy.
 setup:

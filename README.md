@@ -17,34 +17,37 @@ molar-bins is a four-phase bootstrapped sample-and-hold on IHP SG13G2 (sg13_lv d
 
 ## Results
 
-Every figure below is on the schematic (no block is drawn yet), with junction areas and estimated wire loads. Each names the bench that produced it, all from `signoff sim signoff/molar_bins.toml BENCH` on the committed sources.
+Every figure below is on the schematic (no block is drawn yet), with junction areas and estimated wire loads, for typical, slow and fast. The rows come from `signoff run signoff/molar_bins.toml` (`make test`, as CI runs it); the other figures from the same run's bench logs, or from `make review` where marked.
 
 | Row (limit) | typical | slow | fast | Bench |
 |---|---|---|---|---|
-| Main function: phase offset at one delay (at most 2.5 deg) | 0.69 | 0.72 | 0.63 | function |
-| Phase error at eight delays, mean removed (at most 0.5 deg) | 0.046 | 0.023 | 0.050 | phase |
+| Main function: phase offset at one delay (at most 2.5 deg) | 0.70 | 0.71 | 0.62 | function |
+| Phase error at eight delays, mean removed (at most 0.5 deg) | 0.043 | 0.023 | 0.056 | phase |
 | Mean phase lag (at most 2.0 deg) | 0.68 | 0.72 | 0.63 | phase |
-| Pedestal mismatch, I and Q, sigma of 16 samples (at most 0.8 mV) | 0.19, 0.21 | CI | CI | pedestal |
+| Pedestal mismatch I, sigma of 16 samples (at most 0.8 mV) | 0.19 | 0.07 | 0.11 | pedestal |
+| Pedestal mismatch Q, sigma of 16 samples (at most 0.8 mV) | 0.21 | 0.09 | 0.23 | pedestal |
 | Droop over 1 us at 85 C (at most 2 mV) | | | 0.72 | droop |
 | Phase margin, flip-around with 2 pF (at least 55 deg) | 66.8 | 69.4 | 63.7 | loop |
 | Power, sequencer included (at most 0.6 mW) | 0.392 | | | power |
 | Stretch: sampled noise, estimate from .noise (at most 150 uV) | 106 | 79 | 121 | noise |
 
-The phase figures at all three corners come from the phase bench's own values file, through its post script run by hand, because the deck's last control lines failed on that run (a comparison that ngspice took as a redirection). The model's rows, the logic rows and the drawn core are not built yet.
-
-Other figures from the same runs:
+The model's rows, the logic rows and the drawn core are not built yet. The noise figure at slow is low because the operating point there leaves the tracking switches barely on (see the design notes).
 
 | Figure | typical | slow | fast | Bench |
 |---|---|---|---|---|
+| Pedestal axes I and Q, mean of the 16 samples (mV) | 0.70, 0.17 | 0.70, 0.17 | 0.57, 0.22 | pedestal |
 | Clock pin to PB_0 off (ps) | 122 | 176 | 96 | function |
-| Tracking time constant of bin 0 (ps) | 213 | 312 | 171 | tracking |
-| Bootstrapped switch on-resistance, worst over 0.35 to 0.85 V (ohm) | 82 | 126 | 71 | ronsweep |
-| Island switch on-resistance, worst over 0.35 to 0.70 V (ohm) | 529 | 888 | 443 | ronsweep |
+| v(sum) - v(vcm) before rst opens, worst slot and spread over slots (mV) | 3.9, 1.1 | 3.0, 0.5 | 8.4, 4.0 | function |
+| Reset switch, gate to the lower end (V) | 1.08 | 0.97 | 1.20 | function |
+| Two frames after a 45 degree step, difference (deg) | 0.0024 | 0.0028 | 0.0027 | phase |
+| v(vcm) spread over the four sampling instants (mV) | 2.3 | 2.5 | 2.1 | phase |
 | Reset loop phase margin, beta = 1 (deg) | 55.8 | 54.7 | 52.6 | loop |
-| Clock pin to phb0 falling, phase_gen alone (ps) | 52 | 72 | 42 | edges |
-| Two frames after a 45 degree step, difference (deg) | 0.0005 | 0.0008 | 0.008 | phase |
-| Power on vdd and on vdd_d (mW) | 0.218, 0.173 | | | power |
-| Noise, tracking and readout shares (uV) | 90.8, 55.5 | 62.7, 48.8 | 104.7, 61.4 | noise |
+| Power on vdd (reference included) and on vdd_d (mW) | 0.218, 0.173 | | | power |
+| Noise, tracking and readout shares (uV) | 90.8, 55.5 | 62.7, 48.8 | 104.7, 61.3 | noise |
+| Tracking time constant of bin 0 (ps), `make review` | 213 | 312 | 171 | tracking |
+| Sampling switch, worst over 0.35 to 0.85 V (ohm), `make review` | 82 | 126 | 71 | ronsweep |
+| Island switch, worst over 0.35 to 0.70 V (ohm), `make review` | 529 | 888 | 443 | ronsweep |
+| Clock pin to phb0 falling, phase_gen alone (ps), `make review` | 52 | 72 | 42 | edges |
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` with their reasons. CI prints that list.
 
@@ -107,7 +110,7 @@ Each simulation runs on one thread, and signoff runs eight at a time. The CPU ti
 | edges | 3 | 50 s |
 | tracking, loop, ronsweep, noise | 3 each | under 10 s |
 
-CI_TIME
+A whole `.ci/run` on a clean clone took CI_MINUTES minutes of wall time on 8 cores, most of it the phase bench at its three corners.
 
 ## Layout of the repository
 
