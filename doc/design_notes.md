@@ -49,3 +49,13 @@ Each note is a failure met while building the first transistor-level channel, wi
 
 - **A failed measurement can look like a value.** A `meas min/max` over a window past the end of the run returned 0 without an error, and a failed `meas` keeps its old value. Every deck uses a name once per run, and the post scripts refuse a missing, duplicated or non-numeric value.
 - **ngspice's `.control` cannot read `.param` values.** `meas ... when v(x)='vdd/2'` fails with `RHS "vdd/2" invalid`. `.csparam` passes the values in.
+
+## Open points
+
+These miss a target of the plan or of the design review, though every specification row that runs is met (figures from `make test`).
+
+- **Reset residual between slots.** v(sum) - v(vcm) just before rst opens varies by 1.1, 0.5 and 4.0 mV over the four slots at typical, slow and fast, against the 0.3 mV that the review asks for. The reset loop rings (55.8, 54.7 and 52.6 degrees of margin at beta = 1), and four cycles do not settle it fully at fast. The phase error at fast is 0.056 degree, so the carry into the next bin is small today, but it will count once the model carries it.
+- **v(vcm) at the sampling instants.** The four values spread by 2.1 to 2.5 mV with the sine input, against the review's 50 uV. The spread is the tracking current C dvin/dt through the bench's 100 ohm on vcm, a delay of about 50 ps common to every bin that the mean lag contains. With a DC input it is 48 uV at typical.
+- **Tracking time constant.** 213, 312 and 171 ps at typical, slow and fast with vcm at 0.60 V, against the plan's 150 and 200 ps. The clock-to-switch delay (122, 176 and 96 ps) cancels part of it, and the mean lag is 0.63 to 0.72 degree against 2.0.
+- **Oxide on switching edges.** In the bootstrapped cell the worst transient is VDD + 84 mV across M3's gate and drain at fast, because the boost capacitor's bottom plate undershoots to -0.08 V at turn-off. Settled voltages stay within VDD.
+- **Start-up.** After power-up the amplifier needs about 100 ns at typical to come off the rail, so the first frame after rst_n is a warm-up in every bench.
