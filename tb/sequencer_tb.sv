@@ -179,17 +179,20 @@ module sequencer_tb;
     run <= 1'b1;
     for (int n = 0; n <= 10; n++) begin
       hold <= n == 10 ? 4'd15 : 4'(n);
+      @(negedge clk);
       wait (busy && frame_hold == hold);
       wait_cycles(5);
     end
 
     // hold changed in the middle of a frame and in the middle of a hold
     hold <= 4'd3;
+    @(negedge clk);
     wait (busy && frame_hold == 3);
     wait_cycles(20);
     hold <= 4'd7;
     wait_cycles(frame_length(3) - 30);
     hold <= 4'd0;
+    @(negedge clk);
     wait (busy && frame_hold == 0);
 
     // restarts at every clock offset
