@@ -110,7 +110,7 @@ Each simulation runs on one thread, and signoff runs eight at a time. The CPU ti
 | edges | 3 | 50 s |
 | tracking, loop, ronsweep, noise | 3 each | under 10 s |
 
-A whole `.ci/run` on a clean clone took CI_MINUTES minutes of wall time on 8 cores, most of it the phase bench at its three corners.
+Two whole `.ci/run` runs on clean clones took 32.7 and 39.9 minutes of wall time on 8 cores. The phase bench at its three corners takes most of that, because each of its runs is about 27 minutes long.
 
 ## Layout of the repository
 

@@ -58,4 +58,4 @@ These miss a target of the plan or of the design review, though every specificat
 - **v(vcm) at the sampling instants.** The four values spread by 2.1 to 2.5 mV with the sine input, against the review's 50 uV. The spread is the tracking current C dvin/dt through the bench's 100 ohm on vcm, a delay of about 50 ps common to every bin that the mean lag contains. With a DC input it is 48 uV at typical.
 - **Tracking time constant.** 213, 312 and 171 ps at typical, slow and fast with vcm at 0.60 V, against the plan's 150 and 200 ps. The clock-to-switch delay (122, 176 and 96 ps) cancels part of it, and the mean lag is 0.63 to 0.72 degree against 2.0.
 - **Oxide on switching edges.** In the bootstrapped cell the worst transient is VDD + 84 mV across M3's gate and drain at fast, because the boost capacitor's bottom plate undershoots to -0.08 V at turn-off. Settled voltages stay within VDD.
-- **Start-up.** After power-up the amplifier needs about 100 ns at typical to come off the rail, so the first frame after rst_n is a warm-up in every bench.
+- **Start-up.** After power-up the amplifier needs about 100 ns at typical to come off the rail, so the first frame after rst_n is a warm-up in every bench. signoff notes that the operating point of the function, phase and pedestal benches converges only by ngspice's transient fallback, because the boost and hold nodes float at DC. These benches start from a supply ramp and measure only after a full warm-up frame or reset phase.
