@@ -110,7 +110,7 @@ Each simulation runs on one thread, and signoff runs eight at a time. The CPU ti
 | edges | 3 | 50 s |
 | tracking, loop, ronsweep, noise | 3 each | under 10 s |
 
-Two whole `.ci/run` runs on clean clones took 32.7 and 39.9 minutes of wall time on 8 cores. The phase bench at its three corners takes most of that, because each of its runs is about 27 minutes long.
+Three whole `.ci/run` runs on clean clones took 32.7, 39.9 and 39.1 minutes of wall time on 8 cores. The phase bench at its three corners takes most of that, because each of its runs is about 27 minutes long.
 
 ## Layout of the repository
 
@@ -121,6 +121,7 @@ Two whole `.ci/run` runs on clean clones took 32.7 and 39.9 minutes of wall time
 | `rtl/`, `tb/` | the sequencer and its frame test |
 | `benches/` | ngspice decks, their post script and the bench schedules |
 | `tcl/molar/` | phase and pedestal arithmetic used by the post script |
+| `tests/` | tcltest cases of that arithmetic, with their input files in `tests/cases/` |
 | `scripts/` | Yosys script, gate netlist to SPICE, schedule generator |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
