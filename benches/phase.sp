@@ -33,6 +33,8 @@ Rsource vin_source vin 100
 
 .control
 set num_threads=1
+* ngspice forces trtol to 1 for the XSPICE sequencer; restore the default for the analog nodes
+set xtrtol=7
 set numdgt=10
 save v(vout) v(valid) v(vcm) v(xchannel.phb0)
 tran 0.5n 5086n
