@@ -19,7 +19,7 @@ set num_threads=1
 * ngspice forces trtol to 1 for the XSPICE sequencer; restore the default for the analog nodes
 set xtrtol=7
 set numdgt=10
-save v(vout) v(valid) v(vcm) v(xchannel.sum) v(xchannel.phb0) v(xchannel.xcore.xpb0.g) v(xchannel.xmux.xrst.g)
+save v(vout) v(valid) v(vcm) v(xchannel.sum) v(xchannel.phb0)
 tran 0.5n 1086n
 
 * Frame 2: its sampling instant t_0 is the clock edge under phb0's second fall in the frame.
@@ -28,11 +28,6 @@ meas tran phb0_fall when v(xchannel.phb0)=$&half fall=2 from=$&frame2_start
 let frame1_t0 = edge0 + cycle*floor((phb0_fall - edge0)/cycle)
 let frame1_delay = delay_s
 let frequency = 20e6
-
-* clock pin to PB_0 off: its gate within 0.4 V of vcm, about the device's threshold
-let pb0_drive = v(xchannel.xcore.xpb0.g) - v(vcm)
-meas tran pb0_off when pb0_drive=0.4 fall=1 from=$&frame1_t0
-let clk_to_pb0_off_ps = 1e12*(pb0_off - frame1_t0)
 
 * bins: vout averaged over two cycles of each valid window
 meas tran valid_rise0 when v(valid)=$&half rise=1 from=$&frame2_start
@@ -70,12 +65,7 @@ let residual[3] = residual3
 let reset_residual_mv = 1000*vecmax(abs(residual))
 let reset_spread_mv = 1000*(vecmax(residual) - vecmin(residual))
 
-* reset switch oxide: its gate against the lower of its two ends, over frame 2
-let low_end = v(vout)*(v(vout) lt v(xchannel.sum)) + v(xchannel.sum)*(v(vout) ge v(xchannel.sum))
-let rst_gate_drive = v(xchannel.xmux.xrst.g) - low_end
-meas tran rst_oxide_v max rst_gate_drive from=$&frame2_start
-
 print frequency frame1_delay frame1_t0 frame1_x0 frame1_x1 frame1_x2 frame1_x3 > values.txt
-print reset_residual_mv reset_spread_mv clk_to_pb0_off_ps
+print reset_residual_mv reset_spread_mv
 .endc
 .end

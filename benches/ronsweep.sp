@@ -19,7 +19,7 @@ Vtest out in -10m
 Vtest_island island in -10m
 
 .option method=gear reltol=1e-4
-.save v(in) i(Vtest) i(Vtest_island)
+.save v(in) v(out) v(xdut.g) i(Vtest) i(Vtest_island)
 
 .control
 set num_threads=1
@@ -36,6 +36,16 @@ if ron_max > 0 and ron_min > 0
   let ron_min_ohm = ron_min
   echo "ron_max_ohm = $&ron_max_ohm"
   echo "ron_min_ohm = $&ron_min_ohm"
+end
+
+* Gate oxide of the boosted cell, from its gate to the lower channel end (out), closing edge included.
+* The reset switch is this cell with vout on its input, so this stands for its oxide too.
+let gate_oxide = v(xdut.g) - v(out)
+let oxide_max = -1
+meas tran oxide_max max gate_oxide from=1n to=44n
+if oxide_max > 0
+  let gate_oxide_v = oxide_max
+  echo "gate_oxide_v = $&gate_oxide_v"
 end
 
 * The island switch has sum, near vcm, at one end and the island at the other, which sits below
