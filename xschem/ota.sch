@@ -51,8 +51,8 @@ N 420 300 460 300 {lab=vss}
 C {lab_pin.sym} 460 300 0 1 {name=lM2b sig_type=std_logic lab=vss}
 T {matches M1, gds barely falls with L} 470 345 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M3
-l=1u
-w=20u
+l=0.5u
+w=10u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -66,10 +66,10 @@ N 420 -30 420 -60 {lab=vdd}
 C {lab_pin.sym} 420 -60 0 1 {name=lM3s sig_type=std_logic lab=vdd}
 N 420 0 460 0 {lab=vdd}
 C {lab_pin.sym} 460 0 0 1 {name=lM3b sig_type=std_logic lab=vdd}
-T {diode side of the load} 470 45 0 0 0.2 0.2 {layer=8}
+T {diode side of the load, small so its pole sits above 300 MHz} 470 45 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M4
-l=1u
-w=20u
+l=0.5u
+w=10u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -83,7 +83,7 @@ N 20 -30 20 -60 {lab=vdd}
 C {lab_pin.sym} 20 -60 0 1 {name=lM4s sig_type=std_logic lab=vdd}
 N 20 0 60 0 {lab=vdd}
 C {lab_pin.sym} 60 0 0 1 {name=lM4b sig_type=std_logic lab=vdd}
-T {load gds about a tenth of M1} 70 45 0 0 0.2 0.2 {layer=8}
+T {matches M3} 70 45 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M5
 l=4u
 w=8u
@@ -103,8 +103,8 @@ C {lab_pin.sym} 260 600 0 1 {name=lM5b sig_type=std_logic lab=vss}
 T {4 units, 40 uA tail} 270 645 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M6
 l=0.5u
-w=300u
-ng=30
+w=100u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -117,7 +117,7 @@ N 920 -30 920 -60 {lab=vdd}
 C {lab_pin.sym} 920 -60 0 1 {name=lM6s sig_type=std_logic lab=vdd}
 N 920 0 960 0 {lab=vdd}
 C {lab_pin.sym} 960 0 0 1 {name=lM6b sig_type=std_logic lab=vdd}
-T {weak inversion, gm 2.4 to 3.2 mS at 150 uA} 970 45 0 0 0.2 0.2 {layer=8}
+T {gm 1.7 to 2.1 mS at 150 uA, a light gate keeps p2 high} 970 45 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M7
 l=4u
 w=8u
@@ -135,10 +135,10 @@ C {lab_pin.sym} 920 660 0 1 {name=lM7s sig_type=std_logic lab=vss}
 N 920 600 960 600 {lab=vss}
 C {lab_pin.sym} 960 600 0 1 {name=lM7b sig_type=std_logic lab=vss}
 T {14 units, 150 uA sink} 970 645 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 600 -150 0 0 {name=Rz
-w=1e-6
-l=7.5e-6
-model=rppd
+C {sg13g2_pr/rsil.sym} 600 -150 0 0 {name=Rz
+w=0.5e-6
+l=140e-6
+model=rsil
 body=vss
 spiceprefix=X
 b=0
@@ -148,11 +148,11 @@ N 600 -180 600 -210 {lab=first}
 C {lab_pin.sym} 600 -210 0 1 {name=lRzp sig_type=std_logic lab=first}
 N 600 -120 600 -90 {lab=zero}
 C {lab_pin.sym} 600 -90 0 1 {name=lRzm sig_type=std_logic lab=zero}
-T {2 kohm puts the zero below p2} 670 -105 0 0 0.2 0.2 {layer=8}
+T {1.9 kohm of rsil, which rises with temperature as 1/gm of M6 does, so the zero tracks p2} 670 -105 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 600 150 0 0 {name=Cc
 model=cap_cmim
-w=26e-6
-l=26e-6
+w=28e-6
+l=28e-6
 m=1
 spiceprefix=X
 }
@@ -160,4 +160,4 @@ N 600 120 600 90 {lab=zero}
 C {lab_pin.sym} 600 90 0 1 {name=lCctop sig_type=std_logic lab=zero}
 N 600 180 600 210 {lab=out}
 C {lab_pin.sym} 600 210 0 1 {name=lCcbot sig_type=std_logic lab=out}
-T {1.02 pF for noise, bottom plate on out} 670 195 0 0 0.2 0.2 {layer=8}
+T {1.2 pF sets 55 MHz in unity-gain reset, bottom plate on out} 670 195 0 0 0.2 0.2 {layer=8}
