@@ -12,7 +12,7 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 CONFIG := signoff/molar_bins.toml
 
-.PHONY: all build netlist sequencer schedules check-tcl check-sequencer test signoff review setup clean
+.PHONY: all build netlist sequencer schedules check-tcl check-sequencer test signoff review crossed setup clean
 
 all: build
 	signoff sim $(CONFIG) function --corner typical
@@ -81,6 +81,18 @@ test: build
 # block benches of the design review that no row uses, at every corner
 review: build
 	for bench in ronsweep tracking edges; do signoff sim $(CONFIG) $$bench || exit 1; done
+
+# block benches at the crossed corners, outside CI, results in build/crossed/spec/table.md
+CROSSED := slow_hot,fast_low_hot,fast_cold,slow_fast_passives,fast_slow_passives,sf,fs
+CROSSED_JOBS ?= 2
+
+build/crossed.toml: $(CONFIG) scripts/crossed_corners.toml
+	@mkdir -p build
+	{ echo 'include = "$(CONFIG)"'; cat scripts/crossed_corners.toml; } > $@
+
+crossed: build build/crossed.toml
+	set -o pipefail; signoff sim build/crossed.toml loop noise ronsweep tracking edges \
+	  --corner $(CROSSED) -j $(CROSSED_JOBS) --out build/crossed | tee build/crossed.log
 
 # Developer copy of the locked limits; CI uses the committed copy.
 setup:
