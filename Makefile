@@ -12,12 +12,12 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 CONFIG := signoff/molar_bins.toml
 
-.PHONY: all build netlist sequencer schedules check-tcl check-sequencer test signoff review setup clean
+.PHONY: all build netlist sequencer schedules layout picture check-tcl check-sequencer test signoff review setup clean
 
 all: build
 	signoff sim $(CONFIG) function --corner typical
 
-build: netlist sequencer schedules
+build: netlist sequencer schedules layout
 
 # BENCH SCHEDULES
 schedules: build/bench/pedestal.inc build/bench/droop.inc
@@ -35,6 +35,21 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc \
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sampler_core.gds
+
+build/layout/sampler_core.gds: layout/sampler_core.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout.log 2>&1
+	@test -s $@ && test -s build/layout/bootstrap_switch.gds || { tail build/layout.log; exit 1; }
+
+picture: doc/sampler_core_layout.png
+
+doc/sampler_core_layout.png: build/layout/sampler_core.gds scripts/layout_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r scripts/layout_png.py
 
 # SEQUENCER
 sequencer: build/seq/sequencer.vvp build/seq/sequencer_gates.spice

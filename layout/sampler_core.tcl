@@ -54,7 +54,11 @@ proc device {type name x y params} {
     set stripes {}
     set gates {}
     set fh [open $::out/dev/$cell.mag]
-    foreach line [split [read $fh] "\n"] {
+    set text [read $fh]
+    close $fh
+    set unit 0.01
+    if {[regexp {magscale 1 2} $text]} {set unit 0.005}
+    foreach line [split $text "\n"] {
         if {[regexp {^<< (\S+) >>} $line -> section]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             switch $section {
@@ -64,35 +68,33 @@ proc device {type name x y params} {
         }
         if {[regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> bx1 by1 bx2 by2]} {}
     }
-    close $fh
-    set toum [list apply {{x0 u0 u} {expr {$x0 + ($u - $u0) * $::grid}}}]
+    set toum [list apply {{x0 u0 u unit} {expr {$x0 + ($u - $u0) * $unit}}}]
     set result [dict create]
     set s {}
     foreach st [lsort -real -index 0 $stripes] {
         lassign $st u v1 v2
-        lappend s [list [{*}$toum $x $bx1 $u] [{*}$toum $y $by1 $v1] [{*}$toum $y $by1 $v2]]
+        lappend s [list [{*}$toum $x $bx1 $u $unit] [{*}$toum $y $by1 $v1 $unit] [{*}$toum $y $by1 $v2 $unit]]
     }
     set g {}
     foreach gt [lsort -real -index 0 $gates] {
-        lappend g [list [{*}$toum $x $bx1 [lindex $gt 0]] [{*}$toum $y $by1 [lindex $gt 1]]]
+        lappend g [list [{*}$toum $x $bx1 [lindex $gt 0] $unit] [{*}$toum $y $by1 [lindex $gt 1] $unit]]
     }
     dict set result stripes $s
     dict set result gates $g
-    dict set result box [list $x $y [{*}$toum $x $bx1 $bx2] [{*}$toum $y $by1 $by2]]
+    dict set result box [list $x $y [{*}$toum $x $bx1 $bx2 $unit] [{*}$toum $y $by1 $by2 $unit]]
     return $result
 }
 
-# BOOTSTRAP SWITCH
+# ROW CELLS
 # One row of devices, each in its own guard ring. Sources and drains rise on
-# Metal2 to the upper channel, gates and guard rings drop to the lower one;
-# Metal3 tracks run along both channels and Metal4 links join them at the left.
+# Metal2 to the upper channel, gates and guard rings drop to the lower one.
+# Metal3 tracks run the length of both channels and Metal4 links join them
+# near the left end. The level above lands on the tracks beyond the links.
 set track_pitch 0.7
 set track_w 0.3
-set upper_nets {vss out vss in cb ct p g onb on vdd}
-set lower_nets {g p onb on ct vdd vss}
 
 # name type w(finger) l nf drain gate source bulk
-set bs_devices {
+set bootstrap_devices {
     M1  sg13_lv_nmos 2   0.13 6 in  g   out vss
     M2  sg13_lv_nmos 2   0.13 1 cb  g   in  vss
     M3  sg13_lv_nmos 2   0.13 2 cb  onb vss vss
@@ -107,19 +109,27 @@ set bs_devices {
     M11 sg13_lv_pmos 3   0.13 1 onb on  vdd vdd
 }
 
-proc draw_bootstrap {} {
-    global track_pitch track_w upper_nets lower_nets bs_devices
-    load bootstrap_switch
+# two inverters, skewed toward the falling edge of phb
+set driver_devices {
+    Mdn sg13_lv_nmos 1 0.13 1 phbb phb  vss vss
+    Men sg13_lv_nmos 2 0.13 6 pbon phbb vss vss
+    Mdp sg13_lv_pmos 2 0.13 4 phbb phb  vdd vdd
+    Mep sg13_lv_pmos 2 0.13 2 pbon phbb vdd vdd
+}
+
+proc draw_row {cell devices upper_nets lower_nets ports} {
+    global track_pitch track_w
+    load $cell
     box values 0 0 0 0
 
     # devices
     set x 0.0
     set previous ""
     set placed {}
-    foreach {name type w l nf d g s b} $bs_devices {
+    foreach {name type w l nf d g s b} $devices {
         set gap 1.2
         if {$previous eq "pmos" || [string match *pmos $type]} {set gap 2.0}
-        if {$name eq "M11"} {set gap 3.0}
+        if {$previous eq "pmos" && $b ne $previous_bulk} {set gap 3.0}
         set x [expr {$x + $gap}]
         set params [list w $w l $l nf $nf m 1 guard 1 topc 0 botc 1 conn_gates 1 \
             gate_to_polycont 0.35 set_y_to_guard 0.55]
@@ -128,6 +138,7 @@ proc draw_bootstrap {} {
         lappend placed [list $name $dev $d $g $s $b]
         set x $x2
         set previous [expr {[string match *pmos $type] ? "pmos" : "nmos"}]
+        set previous_bulk $b
     }
     set right [expr {$x + 1.5}]
 
@@ -138,7 +149,9 @@ proc draw_bootstrap {} {
     }
     set upper_y0 [expr {$top + 1.0}]
     set lower_y0 -1.6
-    set left [expr {-0.8 - 8 * 0.6}]
+    set nlinks [llength $lower_nets]
+    set land [expr {-0.8 - $nlinks * 0.6 - 0.9}]
+    set left [expr {$land - 0.5}]
     set i 0
     foreach net $upper_nets {
         set y [expr {$upper_y0 + $i * $track_pitch}]
@@ -154,15 +167,17 @@ proc draw_bootstrap {} {
         incr i
     }
 
-    # links between channels, on Metal4
+    # links between channels
     set i 0
     foreach net $lower_nets {
-        set xl [expr {-0.8 - $i * 0.6}]
-        set yu [lindex $upper($net) end]
-        vwire metal4 $xl $lower($net) $yu 0.3
-        cut via3 $xl $lower($net)
-        foreach y $upper($net) {
-            cut via3 $xl $y
+        if {[info exists upper($net)]} {
+            set xl [expr {-0.8 - $i * 0.6}]
+            set yu [lindex $upper($net) end]
+            vwire metal4 $xl $lower($net) $yu 0.3
+            cut via3 $xl $lower($net)
+            foreach y $upper($net) {
+                cut via3 $xl $y
+            }
         }
         incr i
     }
@@ -188,19 +203,348 @@ proc draw_bootstrap {} {
         cut via2 $bx1 $lower($b)
     }
 
-    # ports
-    foreach net {vdd vss in out on} {
+    # ports of the cell itself, at the right end
+    set tracks [dict create]
+    foreach net [lsort -unique [concat $upper_nets $lower_nets]] {
         if {[info exists upper($net)]} {
             set y [lindex $upper($net) 0]
         } else {
             set y $lower($net)
         }
-        port_label $net metal3 [expr {$right - 0.3}] $y
+        dict set tracks $net $y
     }
-    cellname filepath bootstrap_switch $::out
-    writeall force bootstrap_switch
+    foreach net $ports {
+        port_label $net metal3 [expr {$right - 0.3}] [dict get $tracks $net]
+    }
+    cellname filepath $cell $::out
+    writeall force $cell
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    regsub -all {um} "$bx1 $by1 $bx2 $by2" "" bbox
+    return [dict create tracks $tracks land $land right $right bbox $bbox]
 }
 
-draw_bootstrap
+set bootstrap [draw_row bootstrap_switch $bootstrap_devices \
+    {vss out vss in cb ct p g onb on vdd} {g p onb on ct vdd vss} {vdd vss in out on}]
+set driver [draw_row pb_driver $driver_devices \
+    {vss phbb pbon vdd} {phb phbb vss vdd} {}]
+
+
+# PLACEMENT OF ROTATED CELLS
+# Orientation 270 turns the cell's right end up, 90 turns it down; Magic puts
+# the rotated outline's lower left on the box.
+proc place {cell info name orient x0 y0} {
+    box values [snap $x0]um [snap $y0]um [snap $x0]um [snap $y0]um
+    getcell $cell $orient
+    identify $name
+    lassign [dict get $info bbox] xl yl xh yh
+    return [dict merge $info [dict create orient $orient x0 [snap $x0] y0 [snap $y0]]]
+}
+
+# cell coordinates to top-level coordinates
+proc at {inst x y} {
+    lassign [dict get $inst bbox] xl yl xh yh
+    set x0 [dict get $inst x0]
+    set y0 [dict get $inst y0]
+    if {[dict get $inst orient] eq "270"} {
+        return [list [expr {$x0 + $yh - $y}] [expr {$y0 + $x - $xl}]]
+    }
+    return [list [expr {$x0 + $y - $yl}] [expr {$y0 + $xh - $x}]]
+}
+
+# top-level position of a track at the landing end, or at the right end
+proc land {inst net} {
+    return [at $inst [dict get $inst land] [dict get $inst tracks $net]]
+}
+
+proc end_of {inst net} {
+    return [at $inst [expr {[dict get $inst right] - 0.5}] [dict get $inst tracks $net]]
+}
+
+proc size_of {info} {
+    lassign [dict get $info bbox] xl yl xh yh
+    return [list [expr {$yh - $yl}] [expr {$xh - $xl}]]
+}
+
+# Metal4 from a track to a Metal3 bus at height y
+proc drop {inst net where y} {
+    lassign [$where $inst $net] x yt
+    cut via3 $x $yt
+    vwire metal4 $x $yt $y 0.3
+    cut via3 $x $y
+    return $x
+}
+
+# SAMPLER CORE
+load sampler_core
+box values 0 0 0 0
+
+set pitch 13.0
+set half_plate 5.14
+set order {0 1 3 2}
+set pattern {{0 1 3 2} {0 1 3 2} {2 3 1 0} {2 3 1 0}}
+proc col_x {c} {return [expr {($c - 1.5) * $::pitch}]}
+proc row_y {r} {return [expr {(1.5 - $r) * $::pitch}]}
+set array_edge [expr {2.5 * $pitch + $half_plate}]
+
+# CAPACITOR ARRAY
+# Inner 4 x 4 in two-unit groups, each bin's centroid on the array centre,
+# and a ring of dummies with both plates on vss.
+for {set r -1} {$r <= 4} {incr r} {
+    for {set c -1} {$c <= 4} {incr c} {
+        set x [expr {[col_x $c] - $half_plate}]
+        set y [expr {[row_y $r] - $half_plate}]
+        box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+        if {$r >= 0 && $r <= 3 && $c >= 0 && $c <= 3} {
+            set bin [lindex $pattern $r $c]
+            magic::gencell sg13g2::cap_cmim Xc${bin}_${r}_${c} w 9.08 l 9.08 doports 0
+        } else {
+            magic::gencell sg13g2::cap_cmim Xdummy_${r}_${c} w 9.08 l 9.08 doports 0
+        }
+    }
+}
+
+# dummy plates joined into rings on Metal5 and TopMetal1
+set ring_out [expr {$array_edge}]
+set ring_in [expr {$array_edge - 2 * $half_plate}]
+foreach side {-1 1} {
+    set a [expr {$side * $ring_in}]
+    set b [expr {$side * $ring_out}]
+    set yc [expr {$side * ($array_edge - $half_plate)}]
+    hwire metal5 -$ring_out $ring_out $yc 3.0
+    vwire metal5 $yc -$ring_out $ring_out 3.0
+    hwire metal6 -$ring_out $ring_out $yc 3.0
+    vwire metal6 $yc -$ring_out $ring_out 3.0
+}
+set corner [expr {-($array_edge - $half_plate)}]
+cut via5 [expr {$corner + $pitch / 2.0}] $corner 1.0
+
+# ISLANDS
+# TopMetal2 only. Each column carries two straps; the bins join in nested
+# loops above the array, the left strap of each column runs on to its
+# bottom-plate switch and the right strap ends in a stub below the array.
+# Stub lengths make every island's TopMetal2 equally long.
+set strap_offset 2.5
+set left_bins {0 1 3 2}
+set right_bins {2 3 1 0}
+set loop_y [dict create 3 [expr {2.5 * $pitch + 2.0}] 1 [expr {2.5 * $pitch + 6.0}] \
+    2 [expr {2.5 * $pitch + 10.0}] 0 [expr {2.5 * $pitch + 14.0}]]
+set strap_bottom [expr {-$array_edge - 1.0}]
+for {set c 0} {$c < 4} {incr c} {
+    set xl [expr {[col_x $c] - $strap_offset}]
+    set xr [expr {[col_x $c] + $strap_offset}]
+    set bl [lindex $left_bins $c]
+    set br [lindex $right_bins $c]
+    dict set island_x $bl left $xl
+    dict set island_x $br right $xr
+    for {set r 0} {$r < 4} {incr r} {
+        set x [expr {$r < 2 ? $xl : $xr}]
+        cut via6 $x [row_y $r] 2.0
+    }
+}
+
+# bottom-plate switches and drivers, slots in the order 0 1 3 2
+lassign [size_of $bootstrap] pb_w pb_h
+lassign [size_of $driver] drv_w drv_h
+set slot [expr {$pb_w + 3.0}]
+set pb_top [expr {$strap_bottom - 60.0}]
+set pb_y0 [expr {$pb_top - $pb_h}]
+for {set s 0} {$s < 4} {incr s} {
+    set bin [lindex $order $s]
+    set x0 [expr {($s - 2) * $slot + 1.5}]
+    set pb($bin) [place bootstrap_switch $bootstrap Xpb$bin 270 $x0 $pb_y0]
+}
+
+# exit runs and stub lengths
+set jog_y [expr {$pb_top + 4.0}]
+foreach bin {0 1 2 3} {
+    set xl [dict get $island_x $bin left]
+    set xr [dict get $island_x $bin right]
+    set xo [lindex [end_of $pb($bin) out] 0]
+    set length($bin) [expr {2 * ([dict get $loop_y $bin] - $strap_bottom) + abs($xr - $xl) \
+        + abs($xo - $xl)}]
+}
+set longest [tcl::mathfunc::max {*}[lmap bin {0 1 2 3} {set length($bin)}]]
+foreach bin {0 1 2 3} {
+    set xl [dict get $island_x $bin left]
+    set xr [dict get $island_x $bin right]
+    set yl [dict get $loop_y $bin]
+    lassign [end_of $pb($bin) out] xo yo
+    set stub [expr {$longest - $length($bin)}]
+    if {$bin == 3} {
+        # the innermost loop hangs its stub into the gap between columns 1 and 2
+        vwire metal7 0.0 $yl [expr {$yl - $stub}] 2.0
+        vwire metal7 $xr $yl $strap_bottom 2.0
+    } elseif {$strap_bottom - $stub < $jog_y + 3.0} {
+        error "island $bin needs a stub of $stub um, more than the room below the array"
+    } else {
+        vwire metal7 $xr $yl [expr {$strap_bottom - $stub}] 2.0
+    }
+    vwire metal7 $xl $yl $jog_y 2.0
+    hwire metal7 [expr {min($xl, $xr) - 1.0}] [expr {max($xl, $xr) + 1.0}] $yl 2.0
+    hwire metal7 [expr {min($xl, $xo) - 1.0}] [expr {max($xl, $xo) + 1.0}] $jog_y 2.0
+    vwire metal7 $xo $jog_y $yo 2.0
+
+    # stack down to the switch's Metal3 track
+    cut via6 $xo $yo 2.0
+    cut metal6 $xo $yo 2.6
+    cut via5 $xo $yo 1.0
+    cut metal5 $xo $yo 1.6
+    cut via4 $xo $yo 0.3
+    cut metal4 $xo $yo 0.5
+    cut via3 $xo $yo 0.3
+    puts "island $bin: TopMetal2 [format %.1f [expr {$length($bin) + $stub}]] um, stub [format %.1f $stub] um"
+}
+
+
+# SIGNAL PLATES
+# Metal4 straps under the plate rims, left rim for the upper pair of a column
+# and right rim for the lower pair, up to one Metal3 bus per bin.
+set rim [expr {$half_plate - 0.3}]
+set bus_y [dict create]
+set i 0
+foreach bin $order {
+    dict set bus_y $bin [expr {$array_edge + 1.5 + $i * 0.8}]
+    incr i
+}
+set top_x [dict create]
+for {set c 0} {$c < 4} {incr c} {
+    foreach side {left right} bin [list [lindex $left_bins $c] [lindex $right_bins $c]] \
+        rows {{0 1} {2 3}} sign {-1 1} {
+        set x [expr {[col_x $c] + $sign * $rim}]
+        foreach r $rows {
+            cut via4 $x [row_y $r] 0.3
+        }
+        set yb [dict get $bus_y $bin]
+        vwire metal4 $x [expr {[row_y [lindex $rows end]] - 0.3}] $yb 0.4
+        cut via3 $x $yb
+        dict lappend top_x $bin $x
+    }
+}
+
+# sampling switches above, turned so that their outputs face the array
+set bs_y0 [expr {[dict get $loop_y 0] + 6.0}]
+for {set s 0} {$s < 4} {incr s} {
+    set bin [lindex $order $s]
+    set x0 [expr {($s - 2) * $slot + 1.5}]
+    set bs($bin) [place bootstrap_switch $bootstrap Xbs$bin 90 $x0 $bs_y0]
+    dict lappend top_x $bin [drop $bs($bin) out end_of [dict get $bus_y $bin]]
+}
+foreach bin {0 1 2 3} {
+    set xs [dict get $top_x $bin]
+    set yb [dict get $bus_y $bin]
+    hwire metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $yb 0.3
+}
+
+# drivers below their switches
+set drv_y0 [expr {$pb_y0 - 6.0 - $drv_h}]
+for {set s 0} {$s < 4} {incr s} {
+    set bin [lindex $order $s]
+    set x0 [expr {($s - 2) * $slot + 1.5 + ($pb_w - $drv_w) / 2.0}]
+    set drv($bin) [place pb_driver $driver Xdrv$bin 270 $x0 $drv_y0]
+}
+
+# BUSES
+set x_min [expr {-2 * $slot + 1.5 - 3.0}]
+set x_max [expr {2 * $slot + 1.5 - 3.0 + 3.0}]
+set bs_top [expr {$bs_y0 + $pb_h}]
+set top_bus [dict create vin [expr {$bs_top + 1.5}] vdd [expr {$bs_top + 2.3}] vss [expr {$bs_top + 3.1}]]
+set mid_bus [dict create vcm [expr {$pb_y0 - 1.5}] vdd [expr {$pb_y0 - 2.3}] vss [expr {$pb_y0 - 3.1}]]
+set bottom_bus [dict create vdd [expr {$drv_y0 - 1.5}] vss [expr {$drv_y0 - 2.3}]]
+set block_top [expr {$bs_top + 5.0}]
+set block_bottom [expr {$drv_y0 - 4.0}]
+foreach buses [list $top_bus $mid_bus $bottom_bus] {
+    dict for {net y} $buses {
+        hwire metal3 $x_min $x_max $y 0.3
+    }
+}
+foreach bin {0 1 2 3} {
+    drop $bs($bin) in land [dict get $top_bus vin]
+    drop $bs($bin) vdd land [dict get $top_bus vdd]
+    drop $bs($bin) vss land [dict get $top_bus vss]
+    drop $pb($bin) in land [dict get $mid_bus vcm]
+    drop $pb($bin) vdd land [dict get $mid_bus vdd]
+    drop $pb($bin) vss land [dict get $mid_bus vss]
+    drop $drv($bin) vdd land [dict get $bottom_bus vdd]
+    drop $drv($bin) vss land [dict get $bottom_bus vss]
+
+    # phase inputs to the block's edges
+    lassign [land $bs($bin) on] x y
+    cut via3 $x $y
+    vwire metal4 $x $y $block_top 0.3
+    set phi_port($bin) [list $x [expr {$block_top - 0.3}]]
+    lassign [land $drv($bin) phb] x y
+    cut via3 $x $y
+    vwire metal4 $x $y $block_bottom 0.3
+    set phb_port($bin) [list $x [expr {$block_bottom + 0.3}]]
+
+    # driver output up to the switch, jogging on Metal3 below the buses
+    set jog [expr {$pb_y0 - 4.2 - [lsearch $order $bin] * 0.0}]
+    lassign [end_of $drv($bin) pbon] xd yd
+    lassign [land $pb($bin) on] xp yp
+    cut via3 $xd $yd
+    vwire metal4 $xd $yd $jog 0.3
+    cut via3 $xd $jog
+    hwire metal3 $xd $xp $jog 0.3
+    cut via3 $xp $jog
+    vwire metal4 $xp $jog $yp 0.3
+    cut via3 $xp $yp
+}
+
+# supply rails on Metal4 at the sides, vss left and vdd right
+vwire metal4 [expr {$x_min + 0.3}] $block_bottom $block_top 0.6
+vwire metal4 [expr {$x_max - 0.3}] $block_bottom $block_top 0.6
+foreach buses [list $top_bus $mid_bus $bottom_bus] {
+    cut via3 [expr {$x_min + 0.3}] [dict get $buses vss]
+    cut via3 [expr {$x_max - 0.3}] [dict get $buses vdd]
+}
+
+# SHIELDS
+# Metal5 on vss between the islands and everything below them outside the
+# array, with clearance around the island stacks.
+set shield_left [expr {$x_min}]
+set shield_right [expr {$x_max}]
+# strips under 30 um, where the kit would ask for slits
+set strip_top [expr {-$array_edge + 1.0}]
+set strip_bottom [expr {$pb_top + 2.0}]
+set strips [expr {int(ceil(($strip_top - $strip_bottom) / 20.0))}]
+set strip_h [expr {($strip_top - $strip_bottom) / $strips}]
+for {set i 0} {$i < $strips} {incr i} {
+    set y1 [expr {$strip_bottom + $i * $strip_h}]
+    rect metal5 $shield_left $y1 $shield_right [expr {$y1 + $strip_h - 1.0}]
+    cut via4 [expr {$x_min + 0.3}] [expr {$y1 + 1.0}] 0.3
+}
+rect metal5 $shield_left [expr {$array_edge - 1.0}] $shield_right [expr {$bs_y0 - 1.5}]
+cut via4 [expr {$x_min + 0.3}] [expr {$bs_y0 - 2.5}] 0.3
+
+# PORTS
+proc top_port {name layer x y} {
+    box values [snap [expr {$x - 0.15}]]um [snap [expr {$y - 0.15}]]um [snap [expr {$x + 0.15}]]um [snap [expr {$y + 0.15}]]um
+    label $name FreeSans 0.3um 0 0 0 c $layer
+    port make
+}
+top_port vdd metal4 [expr {$x_max - 0.3}] [expr {$block_top - 1.0}]
+top_port vss metal4 [expr {$x_min + 0.3}] [expr {$block_top - 1.0}]
+top_port vin metal3 [expr {$x_min + 1.5}] [dict get $top_bus vin]
+top_port vcm metal3 [expr {$x_min + 1.5}] [dict get $mid_bus vcm]
+foreach bin {0 1 2 3} {
+    top_port phi$bin metal4 {*}$phi_port($bin)
+}
+foreach bin {0 1 2 3} {
+    top_port phb$bin metal4 {*}$phb_port($bin)
+}
+foreach bin {0 1 2 3} {
+    top_port top$bin metal3 [expr {[tcl::mathfunc::min {*}[dict get $top_x $bin]] + 0.3}] [dict get $bus_y $bin]
+}
+foreach bin {0 1 2 3} {
+    top_port isl$bin metal7 [dict get $island_x $bin left] [expr {$jog_y + 3.0}]
+}
+
+cellname filepath sampler_core $out
+writeall force sampler_core
+select top cell
+puts "sampler_core: [box values]"
+gds write $out/sampler_core.gds
+load bootstrap_switch
 gds write $out/bootstrap_switch.gds
 quit -noprompt

@@ -54,24 +54,4 @@ Xc3b isl3 top3 cap_cmim w=9.08u l=9.08u
 Xc3c isl3 top3 cap_cmim w=9.08u l=9.08u
 Xc3d isl3 top3 cap_cmim w=9.08u l=9.08u
 
-* WIRE LOADS
-Cwisl0 isl0 vss 10f ; estimated wire, until drawn
-Cwisl1 isl1 vss 10f ; estimated wire, until drawn
-Cwisl2 isl2 vss 10f ; estimated wire, until drawn
-Cwisl3 isl3 vss 10f ; estimated wire, until drawn
-Cwtop0 top0 vss 30f ; estimated wire, until drawn
-Cwtop1 top1 vss 30f ; estimated wire, until drawn
-Cwtop2 top2 vss 30f ; estimated wire, until drawn
-Cwtop3 top3 vss 30f ; estimated wire, until drawn
-Cwvin vin vss 100f ; estimated wire, until drawn
-Cwvcm vcm vss 100f ; estimated wire, until drawn
-Cwphi0 phi0 vss 20f ; estimated wire, until drawn
-Cwphi1 phi1 vss 20f ; estimated wire, until drawn
-Cwphi2 phi2 vss 20f ; estimated wire, until drawn
-Cwphi3 phi3 vss 20f ; estimated wire, until drawn
-Cwphb0 phb0 vss 20f ; estimated wire, until drawn
-Cwphb1 phb1 vss 20f ; estimated wire, until drawn
-Cwphb2 phb2 vss 20f ; estimated wire, until drawn
-Cwphb3 phb3 vss 20f ; estimated wire, until drawn
-
 .ends sampler_core
