@@ -36,7 +36,7 @@ Xcore vdd vss vin vcm phi0 phi1 phi2 phi3 phb0 phb1 phb2 phb3
 
 .option method=gear reltol=1e-4
 .csparam half_vdd={vdd/2}
-.save v(top0) v(isl0) v(vcm) v(phb0) v(xcore.xpb0.g) @n.xcore.xpb0.xm1.nsg13_lv_nmos[vth]
+.save v(top0) v(isl0) v(vcm) v(phb0) v(xcore.xpb0.g)
 
 .control
 set num_threads=1
@@ -57,8 +57,9 @@ meas tran tau_start when hold=level1 rise=1 from=8.9n
 meas tran tau_end when hold=level2 rise=1 from=8.9n
 
 * PB_0 TURN-OFF
-* PB_0 counts as open once its gate falls below vcm plus the threshold of its main device
-let overdrive = v(xcore.xpb0.g) - v(vcm) - @n.xcore.xpb0.xm1.nsg13_lv_nmos[vth]
+* PB_0 counts as open once its gate is within 0.4 V of vcm, about the device's
+* threshold. Node voltages only, because extraction renumbers the devices.
+let overdrive = v(xcore.xpb0.g) - v(vcm) - 0.4
 let t_clock = -1
 let t_off = -1
 meas tran t_clock when v(phb0)=half_vdd fall=1
