@@ -88,36 +88,51 @@ proc device {type name x y params} {
 # ROW CELLS
 # One row of devices, each in its own guard ring. Sources and drains rise on
 # Metal2 to the upper channel, gates and guard rings drop to the lower one.
-# Metal3 tracks run the length of both channels and Metal4 links join them
-# near the left end. The level above lands on the tracks beyond the links.
+# Metal3 tracks in both channels run only as far as their connections, and a
+# Metal4 link within each net's span joins its two tracks. The level above
+# lands on the tracks of the ports at the left end, and on "out" at the right.
 set track_pitch 0.7
 set track_w 0.3
 
 # name type w(finger) l nf drain gate source bulk
+# The output switch sits at the right end, next to the array.
 set bootstrap_devices {
-    M1  sg13_lv_nmos 2   0.13 6 in  g   out vss
-    M2  sg13_lv_nmos 2   0.13 1 cb  g   in  vss
-    M3  sg13_lv_nmos 2   0.13 2 cb  onb vss vss
-    M12 sg13_lv_nmos 5   2    2 cb  ct  cb  vss
-    M6  sg13_lv_nmos 0.5 0.13 1 p   on  cb  vss
-    M7  sg13_lv_nmos 0.5 0.13 1 p   g   cb  vss
-    M9  sg13_lv_nmos 4   0.13 2 g   vdd on  vss
     M10 sg13_lv_nmos 0.5 0.13 1 onb on  vss vss
+    M3  sg13_lv_nmos 2   0.13 2 cb  onb vss vss
+    M11 sg13_lv_pmos 3   0.13 1 onb on  vdd vdd
+    M9  sg13_lv_nmos 4   0.13 2 g   vdd on  vss
+    M6  sg13_lv_nmos 0.5 0.13 1 p   on  cb  vss
+    M12 sg13_lv_nmos 5   2    2 cb  ct  cb  vss
+    M7  sg13_lv_nmos 0.5 0.13 1 p   g   cb  vss
     M4  sg13_lv_pmos 2   0.13 1 ct  g   vdd ct
     M5  sg13_lv_pmos 2   0.13 2 g   p   ct  ct
     M8  sg13_lv_pmos 1   0.13 1 p   g   ct  ct
-    M11 sg13_lv_pmos 3   0.13 1 onb on  vdd vdd
+    M2  sg13_lv_nmos 2   0.13 1 cb  g   in  vss
+    M1  sg13_lv_nmos 2   0.13 6 in  g   out vss
 }
 
 # two inverters, skewed toward the falling edge of phb
 set driver_devices {
     Mdn sg13_lv_nmos 1 0.13 1 phbb phb  vss vss
-    Men sg13_lv_nmos 2 0.13 6 pbon phbb vss vss
     Mdp sg13_lv_pmos 2 0.13 4 phbb phb  vdd vdd
     Mep sg13_lv_pmos 2 0.13 2 pbon phbb vdd vdd
+    Men sg13_lv_nmos 2 0.13 6 pbon phbb vss vss
 }
 
-proc draw_row {cell devices upper_nets lower_nets ports} {
+proc span_add {var net x} {
+    upvar $var spans
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] x1 x2
+        dict set spans $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        dict set spans $net [list $x $x]
+    }
+}
+
+# upper and lower list the tracks from the devices outward; "-" leaves a slot
+# empty, "vss:out" is a vss shield as long as out. landed nets reach the left
+# end, right_nets the right end.
+proc draw_row {cell devices upper lower landed right_nets} {
     global track_pitch track_w
     load $cell
     box values 0 0 0 0
@@ -129,7 +144,7 @@ proc draw_row {cell devices upper_nets lower_nets ports} {
     foreach {name type w l nf d g s b} $devices {
         set gap 1.2
         if {$previous eq "pmos" || [string match *pmos $type]} {set gap 2.0}
-        if {$previous eq "pmos" && $b ne $previous_bulk} {set gap 3.0}
+        if {$previous eq "pmos" && [string match *pmos $type] && $b ne $previous_bulk} {set gap 3.0}
         set x [expr {$x + $gap}]
         set params [list w $w l $l nf $nf m 1 guard 1 topc 0 botc 1 conn_gates 1 \
             gate_to_polycont 0.35 set_y_to_guard 0.55]
@@ -141,80 +156,127 @@ proc draw_row {cell devices upper_nets lower_nets ports} {
         set previous_bulk $b
     }
     set right [expr {$x + 1.5}]
+    set land -1.0
+    set left [expr {$land - 0.5}]
 
-    # channels
+    # track heights
     set top 0.0
     foreach p $placed {
         set top [expr {max($top, [lindex [dict get [lindex $p 1] box] 3])}]
     }
-    set upper_y0 [expr {$top + 1.0}]
-    set lower_y0 -1.6
-    set nlinks [llength $lower_nets]
-    set land [expr {-0.8 - $nlinks * 0.6 - 0.9}]
-    set left [expr {$land - 0.5}]
     set i 0
-    foreach net $upper_nets {
-        set y [expr {$upper_y0 + $i * $track_pitch}]
-        hwire metal3 $left $right $y $track_w
-        lappend upper($net) $y
+    foreach net $upper {
+        set yu($i) [expr {$top + 1.0 + $i * $track_pitch}]
+        if {$net ne "-" && ![string match *:* $net] && ![info exists up($net)]} {
+            set up($net) $yu($i)
+        }
         incr i
     }
     set i 0
-    foreach net $lower_nets {
-        set y [expr {$lower_y0 - $i * $track_pitch}]
-        hwire metal3 $left $right $y $track_w
-        set lower($net) $y
-        incr i
-    }
-
-    # links between channels
-    set i 0
-    foreach net $lower_nets {
-        if {[info exists upper($net)]} {
-            set xl [expr {-0.8 - $i * 0.6}]
-            set yu [lindex $upper($net) end]
-            vwire metal4 $xl $lower($net) $yu 0.3
-            cut via3 $xl $lower($net)
-            foreach y $upper($net) {
-                cut via3 $xl $y
-            }
+    foreach net $lower {
+        if {$net ne "-"} {
+            set low($net) [expr {-1.6 - $i * $track_pitch}]
         }
         incr i
     }
 
-    # straps
+    # straps, and the spans they need
+    set upper_span [dict create]
+    set lower_span [dict create]
     foreach p $placed {
         lassign $p name dev d g s b
         set k 0
         foreach st [dict get $dev stripes] {
             lassign $st sx sy1 sy2
             set net [expr {$k % 2 == 0 ? $d : $s}]
-            set yt [lindex $upper($net) 0]
-            vwire metal2 $sx [expr {($sy1 + $sy2) / 2.0}] $yt 0.2
-            cut via2 $sx $yt
+            vwire metal2 $sx [expr {($sy1 + $sy2) / 2.0}] $up($net) 0.2
+            cut via2 $sx $up($net)
+            span_add upper_span $net $sx
             incr k
         }
         lassign [lindex [dict get $dev gates] 0] gx gy
         lassign [dict get $dev box] bx1 by1 bx2 by2
-        vwire metal2 $gx $gy $lower($g) 0.2
-        cut via2 $gx $lower($g)
+        vwire metal2 $gx $gy $low($g) 0.2
+        cut via2 $gx $low($g)
+        span_add lower_span $g $gx
         cut via1 $bx1 $by1 0.3
-        vwire metal2 $bx1 $by1 $lower($b) 0.3
-        cut via2 $bx1 $lower($b)
+        vwire metal2 $bx1 $by1 $low($b) 0.3
+        cut via2 $bx1 $low($b)
+        span_add lower_span $b $bx1
+    }
+    foreach net $landed {
+        if {[info exists up($net)]} {
+            span_add upper_span $net $land
+        } else {
+            span_add lower_span $net $land
+        }
+    }
+    foreach net $right_nets {
+        span_add upper_span $net [expr {$right - 0.5}]
     }
 
-    # ports of the cell itself, at the right end
-    set tracks [dict create]
-    foreach net [lsort -unique [concat $upper_nets $lower_nets]] {
-        if {[info exists upper($net)]} {
-            set y [lindex $upper($net) 0]
-        } else {
-            set y $lower($net)
+    # links, each inside the spans of both its tracks and clear of the others
+    set taken {}
+    foreach net [lsort [dict keys $lower_span]] {
+        if {![info exists up($net)] || ![dict exists $upper_span $net]} continue
+        lassign [dict get $upper_span $net] u1 u2
+        lassign [dict get $lower_span $net] l1 l2
+        set xl [expr {max($u1, $l1) + 0.4}]
+        while {[lsearch -exact [lmap t $taken {expr {abs($t - $xl) < 0.7}}] 1] >= 0} {
+            set xl [expr {$xl + 0.7}]
         }
-        dict set tracks $net $y
+        if {$xl > min($u2, $l2) + 0.3} {
+            set xl [expr {max($u1, $l1) + 0.4}]
+            span_add upper_span $net [expr {$xl + 0.7}]
+            span_add lower_span $net [expr {$xl + 0.7}]
+            while {[lsearch -exact [lmap t $taken {expr {abs($t - $xl) < 0.7}}] 1] >= 0} {
+                set xl [expr {$xl + 0.7}]
+                span_add upper_span $net $xl
+                span_add lower_span $net $xl
+            }
+        }
+        lappend taken $xl
+        vwire metal4 $xl $low($net) $up($net) 0.3
+        cut via3 $xl $low($net)
+        cut via3 $xl $up($net)
     }
-    foreach net $ports {
-        port_label $net metal3 [expr {$right - 0.3}] [dict get $tracks $net]
+
+    # tracks
+    set i 0
+    foreach net $upper {
+        if {[regexp {^(\w+):(\w+)$} $net -> shield beside]} {
+            lassign [dict get $upper_span $beside] x1 x2
+            set xl [expr {$x1 + 0.4}]
+            vwire metal4 $xl $low($shield) $yu($i) 0.3
+            cut via3 $xl $low($shield)
+            cut via3 $xl $yu($i)
+            span_add lower_span $shield $xl
+            hwire metal3 [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] $yu($i) $track_w
+        } elseif {$net ne "-" && $yu($i) == $up($net)} {
+            lassign [dict get $upper_span $net] x1 x2
+            hwire metal3 [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] $yu($i) $track_w
+        }
+        incr i
+    }
+    dict for {net xs} $lower_span {
+        lassign $xs x1 x2
+        hwire metal3 [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] $low($net) $track_w
+    }
+
+    # ports of the cell itself, where the level above lands
+    set tracks [dict create]
+    foreach net [concat $landed $right_nets] {
+        if {[info exists up($net)]} {
+            dict set tracks $net $up($net)
+        } else {
+            dict set tracks $net $low($net)
+        }
+    }
+    foreach net $landed {
+        port_label $net metal3 $land [dict get $tracks $net]
+    }
+    foreach net $right_nets {
+        port_label $net metal3 [expr {$right - 0.5}] [dict get $tracks $net]
     }
     cellname filepath $cell $::out
     writeall force $cell
@@ -225,10 +287,10 @@ proc draw_row {cell devices upper_nets lower_nets ports} {
 }
 
 set bootstrap [draw_row bootstrap_switch $bootstrap_devices \
-    {vss out vss in cb ct p g onb on vdd} {g p onb on ct vdd vss} {vdd vss in out on}]
+    {vss vss:out out vss:out in cb - ct - p - g - onb on vdd} {g - p onb on - ct vdd vss} \
+    {vdd vss in on} {out}]
 set driver [draw_row pb_driver $driver_devices \
-    {vss phbb pbon vdd} {phb phbb vss vdd} {}]
-
+    {vss phbb pbon vdd} {phb phbb vss vdd} {phb vss vdd} {pbon}]
 
 # PLACEMENT OF ROTATED CELLS
 # Orientation 270 turns the cell's right end up, 90 turns it down; Magic puts
@@ -347,24 +409,34 @@ for {set c 0} {$c < 4} {incr c} {
 lassign [size_of $bootstrap] pb_w pb_h
 lassign [size_of $driver] drv_w drv_h
 set slot [expr {$pb_w + 3.0}]
-set pb_top [expr {$strap_bottom - 60.0}]
-set pb_y0 [expr {$pb_top - $pb_h}]
+
+# stub lengths first, from the switches' columns, to size the room below the array
 for {set s 0} {$s < 4} {incr s} {
     set bin [lindex $order $s]
-    set x0 [expr {($s - 2) * $slot + 1.5}]
-    set pb($bin) [place bootstrap_switch $bootstrap Xpb$bin 270 $x0 $pb_y0]
+    set pb_x0($bin) [expr {($s - 2) * $slot + 2.0}]
+    set trial [dict merge $bootstrap [dict create orient 270 x0 $pb_x0($bin) y0 0.0]]
+    set out_x($bin) [lindex [end_of $trial out] 0]
+    puts "bin $bin: switch output at x = $out_x($bin)"
 }
-
-# exit runs and stub lengths
-set jog_y [expr {$pb_top + 4.0}]
 foreach bin {0 1 2 3} {
     set xl [dict get $island_x $bin left]
     set xr [dict get $island_x $bin right]
-    set xo [lindex [end_of $pb($bin) out] 0]
     set length($bin) [expr {2 * ([dict get $loop_y $bin] - $strap_bottom) + abs($xr - $xl) \
-        + abs($xo - $xl)}]
+        + abs($out_x($bin) - $xl)}]
 }
 set longest [tcl::mathfunc::max {*}[lmap bin {0 1 2 3} {set length($bin)}]]
+set room 0.0
+foreach bin {0 1 2} {
+    set room [expr {max($room, $longest - $length($bin))}]
+}
+set pb_top [snap [expr {$strap_bottom - $room - 8.0}]]
+set pb_y0 [expr {$pb_top - $pb_h}]
+foreach bin {0 1 2 3} {
+    set pb($bin) [place bootstrap_switch $bootstrap Xpb$bin 270 $pb_x0($bin) $pb_y0]
+}
+
+# exit runs
+set jog_y [expr {$pb_top + 4.0}]
 foreach bin {0 1 2 3} {
     set xl [dict get $island_x $bin left]
     set xr [dict get $island_x $bin right]
@@ -426,7 +498,7 @@ for {set c 0} {$c < 4} {incr c} {
 set bs_y0 [expr {[dict get $loop_y 0] + 6.0}]
 for {set s 0} {$s < 4} {incr s} {
     set bin [lindex $order $s]
-    set x0 [expr {($s - 2) * $slot + 1.5}]
+    set x0 [expr {($s - 2) * $slot + 2.0}]
     set bs($bin) [place bootstrap_switch $bootstrap Xbs$bin 90 $x0 $bs_y0]
     dict lappend top_x $bin [drop $bs($bin) out end_of [dict get $bus_y $bin]]
 }
@@ -440,7 +512,7 @@ foreach bin {0 1 2 3} {
 set drv_y0 [expr {$pb_y0 - 6.0 - $drv_h}]
 for {set s 0} {$s < 4} {incr s} {
     set bin [lindex $order $s]
-    set x0 [expr {($s - 2) * $slot + 1.5 + ($pb_w - $drv_w) / 2.0}]
+    set x0 [expr {($s - 2) * $slot + 2.0 + ($pb_w - $drv_w) / 2.0}]
     set drv($bin) [place pb_driver $driver Xdrv$bin 270 $x0 $drv_y0]
 }
 
