@@ -341,17 +341,18 @@ proc drop {inst net where y} {
 load sampler_core
 box values 0 0 0 0
 
-set pitch 13.0
+set pitch 16.0
 set half_plate 5.14
 set order {0 1 3 2}
-set pattern {{0 1 3 2} {0 1 3 2} {2 3 1 0} {2 3 1 0}}
+set pattern {{2 3 1 0} {2 3 1 0} {0 1 3 2} {0 1 3 2}}
 proc col_x {c} {return [expr {($c - 1.5) * $::pitch}]}
 proc row_y {r} {return [expr {(1.5 - $r) * $::pitch}]}
 set array_edge [expr {2.5 * $pitch + $half_plate}]
 
 # CAPACITOR ARRAY
 # Inner 4 x 4 in two-unit groups, each bin's centroid on the array centre,
-# and a ring of dummies with both plates on vss.
+# and a ring of dummies with both plates on vss. Each column holds one bin
+# in its upper pair and another in its lower pair.
 for {set r -1} {$r <= 4} {incr r} {
     for {set c -1} {$c <= 4} {incr c} {
         set x [expr {[col_x $c] - $half_plate}]
@@ -382,80 +383,144 @@ set corner [expr {-($array_edge - $half_plate)}]
 cut via5 [expr {$corner + $pitch / 2.0}] $corner 1.0
 
 # ISLANDS
-# TopMetal2 only. Each column carries two straps; the bins join in nested
-# loops above the array, the left strap of each column runs on to its
-# bottom-plate switch and the right strap ends in a stub below the array.
-# Stub lengths make every island's TopMetal2 equally long.
-set strap_offset 2.5
-set left_bins {0 1 3 2}
-set right_bins {2 3 1 0}
-set loop_y [dict create 3 [expr {2.5 * $pitch + 2.0}] 1 [expr {2.5 * $pitch + 6.0}] \
-    2 [expr {2.5 * $pitch + 10.0}] 0 [expr {2.5 * $pitch + 14.0}]]
+# TopMetal2 only, on a 4 um grid, with a vss line between any two islands
+# that run side by side. In column c the upper pair's strap runs at the
+# column's centre from its lower unit up, and the lower pair's strap runs in
+# the gap to the right, tabbed to its units, from the top down to its
+# bottom-plate switch. The bins join in nested loops above the array
+# (2 outside 0 outside 3 outside 1) with a shield loop between neighbours.
+# Stubs make every island's TopMetal2 equally long.
+set left_bins {2 3 1 0}
+set right_bins {0 1 3 2}
+proc tm2_v {x y1 y2} {vwire metal7 $x $y1 $y2 2.0}
+proc tm2_h {x1 x2 y} {hwire metal7 [expr {min($x1, $x2) - 1.0}] [expr {max($x1, $x2) + 1.0}] $y 2.0}
+
+set inner_top [expr {1.5 * $pitch + $half_plate}]
+set level0 [expr {$inner_top + 3.0}]
+proc level {i} {return [expr {$::level0 + 4.0 * $i}]}
+set loop_y [dict create 1 [level 0] 3 [level 2] 0 [level 4] 2 [level 6]]
 set strap_bottom [expr {-$array_edge - 1.0}]
+set upper_row_y [row_y 1]
 for {set c 0} {$c < 4} {incr c} {
-    set xl [expr {[col_x $c] - $strap_offset}]
-    set xr [expr {[col_x $c] + $strap_offset}]
+    set xc [col_x $c]
     set bl [lindex $left_bins $c]
     set br [lindex $right_bins $c]
-    dict set island_x $bl left $xl
-    dict set island_x $br right $xr
-    for {set r 0} {$r < 4} {incr r} {
-        set x [expr {$r < 2 ? $xl : $xr}]
-        cut via6 $x [row_y $r] 2.0
+    dict set island_x $bl left $xc
+    dict set island_x $br right [expr {$xc + 8.0}]
+    foreach r {0 1} {
+        cut via6 $xc [row_y $r] 2.0
+    }
+    foreach r {2 3} {
+        cut via6 $xc [row_y $r] 2.0
+        tm2_h $xc [expr {$xc + 8.0}] [row_y $r]
+    }
+    tm2_v $xc [expr {$upper_row_y - 1.0}] [dict get $loop_y $bl]
+    tm2_v [expr {$xc + 8.0}] [dict get $loop_y $br] $strap_bottom
+}
+foreach bin {0 1 2 3} {
+    tm2_h [dict get $island_x $bin left] [dict get $island_x $bin right] [dict get $loop_y $bin]
+}
+
+# vss below: a TopMetal1 line along the middle row gap, and two plates under
+# the loops (two, to stay under the width that needs slits), joined to the
+# dummy ring
+hwire metal6 -$array_edge $array_edge 0.0 2.6
+set dummy_row_y [expr {$array_edge - $half_plate}]
+rect metal6 -$array_edge [expr {$inner_top - 0.8 + 1.66}] $array_edge [expr {[level 3] + 1.2}]
+rect metal6 -$array_edge [expr {[level 3] + 2.9}] $array_edge [expr {[level 7] + 2.0}]
+foreach side {-1 1} {
+    vwire metal6 [expr {$side * ($array_edge - $half_plate)}] 0.0 [expr {[level 7] + 1.5}] 3.0
+}
+
+# shield loops: left leg, level, right leg; partial legs stop at the middle
+# row gap, where the lower pairs' tabs cross
+set x0 [col_x 0]
+set below_array [expr {$strap_bottom - 3.0}]
+set shields [list \
+    [list [expr {[col_x 1] + 4.0}] [expr {[col_x 2] + 4.0}] 1 0.0 0.0] \
+    [list [expr {[col_x 0] + 12.0}] [expr {[col_x 2] + 12.0}] 3 full full] \
+    [list [expr {[col_x 0] + 4.0}] [expr {[col_x 3] + 4.0}] 5 0.0 0.0] \
+    [list [expr {[col_x 0] - 4.0}] [expr {[col_x 3] + 12.0}] 7 full full]]
+set shield_bottom [dict create]
+foreach sh $shields {
+    lassign $sh xa xb i ya yb
+    set y [level $i]
+    tm2_h $xa $xb $y
+    cut via6 [expr {($xa + $xb) / 2.0}] $y 2.0
+    foreach x [list $xa $xb] end [list $ya $yb] {
+        if {$end eq "full"} {
+            dict set shield_bottom $x 1
+            tm2_v $x $y $below_array
+        } else {
+            tm2_v $x $y [expr {$end - 1.0}]
+        }
+        cut via6 $x 0.0 2.0
     }
 }
+
 
 # bottom-plate switches and drivers, slots in the order 0 1 3 2
 lassign [size_of $bootstrap] pb_w pb_h
 lassign [size_of $driver] drv_w drv_h
 set slot [expr {$pb_w + 3.0}]
 
-# stub lengths first, from the switches' columns, to size the room below the array
+# the rows of switches sit right of centre, so that each exit jogs clear of the others
+set row_shift 12.0
+
+# lengths so far, from the switches' columns; the difference goes into a stub
+# beside each exit below the array
 for {set s 0} {$s < 4} {incr s} {
     set bin [lindex $order $s]
-    set pb_x0($bin) [expr {($s - 2) * $slot + 2.0}]
+    set pb_x0($bin) [expr {($s - 2) * $slot + $row_shift}]
     set trial [dict merge $bootstrap [dict create orient 270 x0 $pb_x0($bin) y0 0.0]]
     set out_x($bin) [lindex [end_of $trial out] 0]
-    puts "bin $bin: switch output at x = $out_x($bin)"
 }
 foreach bin {0 1 2 3} {
     set xl [dict get $island_x $bin left]
     set xr [dict get $island_x $bin right]
-    set length($bin) [expr {2 * ([dict get $loop_y $bin] - $strap_bottom) + abs($xr - $xl) \
-        + abs($out_x($bin) - $xl)}]
+    set yl [dict get $loop_y $bin]
+    set length($bin) [expr {($yl - $upper_row_y) + ($yl - $strap_bottom) + abs($xr - $xl) \
+        + abs($out_x($bin) - $xr)}]
 }
 set longest [tcl::mathfunc::max {*}[lmap bin {0 1 2 3} {set length($bin)}]]
-set room 0.0
-foreach bin {0 1 2} {
-    set room [expr {max($room, $longest - $length($bin))}]
+foreach bin {0 1 2 3} {
+    set stub($bin) [expr {$longest - $length($bin)}]
 }
-set pb_top [snap [expr {$strap_bottom - $room - 8.0}]]
+
+# a shield inside the innermost loop too, so that bin 1 sees vss on both sides
+set inner_shield_x [expr {[col_x 1] + 12.0}]
+tm2_v $inner_shield_x [expr {[dict get $loop_y 1] - 4.0}] -1.0
+cut via6 $inner_shield_x 0.0 2.0
+set room 0.0
+foreach bin {0 1 2 3} {
+    set room [expr {max($room, $stub($bin))}]
+}
+set stub_top [expr {$strap_bottom - 2.0}]
+set jog_y [snap [expr {$stub_top - $room - 5.0}]]
+set pb_top [expr {$jog_y - 4.0}]
 set pb_y0 [expr {$pb_top - $pb_h}]
 foreach bin {0 1 2 3} {
     set pb($bin) [place bootstrap_switch $bootstrap Xpb$bin 270 $pb_x0($bin) $pb_y0]
 }
 
-# exit runs
-set jog_y [expr {$pb_top + 4.0}]
+# exits: shields between the lanes down to the jog, stubs on the lane's free side
+dict for {x full} $shield_bottom {
+    tm2_v $x $below_array [expr {$jog_y + 3.0}]
+}
+set lane_shield [expr {[col_x 1] + 16.0}]
+tm2_v $lane_shield -$dummy_row_y [expr {$jog_y + 3.0}]
+cut via6 $lane_shield -$dummy_row_y 2.0
 foreach bin {0 1 2 3} {
-    set xl [dict get $island_x $bin left]
     set xr [dict get $island_x $bin right]
-    set yl [dict get $loop_y $bin]
     lassign [end_of $pb($bin) out] xo yo
-    set stub [expr {$longest - $length($bin)}]
-    if {$bin == 3} {
-        # the innermost loop hangs its stub into the gap between columns 1 and 2
-        vwire metal7 0.0 $yl [expr {$yl - $stub}] 2.0
-        vwire metal7 $xr $yl $strap_bottom 2.0
-    } elseif {$strap_bottom - $stub < $jog_y + 3.0} {
-        error "island $bin needs a stub of $stub um, more than the room below the array"
-    } else {
-        vwire metal7 $xr $yl [expr {$strap_bottom - $stub}] 2.0
+    tm2_v $xr $strap_bottom $jog_y
+    tm2_h $xr $xo $jog_y
+    tm2_v $xo $jog_y $yo
+    if {$stub($bin) > 0.01} {
+        set xs [expr {$xr - 4.0}]
+        tm2_h $xr $xs $stub_top
+        tm2_v $xs $stub_top [expr {$stub_top - $stub($bin) + 4.0}]
     }
-    vwire metal7 $xl $yl $jog_y 2.0
-    hwire metal7 [expr {min($xl, $xr) - 1.0}] [expr {max($xl, $xr) + 1.0}] $yl 2.0
-    hwire metal7 [expr {min($xl, $xo) - 1.0}] [expr {max($xl, $xo) + 1.0}] $jog_y 2.0
-    vwire metal7 $xo $jog_y $yo 2.0
 
     # stack down to the switch's Metal3 track
     cut via6 $xo $yo 2.0
@@ -465,9 +530,8 @@ foreach bin {0 1 2 3} {
     cut via4 $xo $yo 0.3
     cut metal4 $xo $yo 0.5
     cut via3 $xo $yo 0.3
-    puts "island $bin: TopMetal2 [format %.1f [expr {$length($bin) + $stub}]] um, stub [format %.1f $stub] um"
+    puts "island $bin: TopMetal2 [format %.1f $longest] um, stub below the array [format %.1f $stub($bin)] um"
 }
-
 
 # SIGNAL PLATES
 # Metal4 straps under the plate rims, left rim for the upper pair of a column
@@ -495,10 +559,23 @@ for {set c 0} {$c < 4} {incr c} {
 }
 
 # sampling switches above, turned so that their outputs face the array
-set bs_y0 [expr {[dict get $loop_y 0] + 6.0}]
+set bs_y0 [expr {[level 7] + 6.0}]
+# their outputs drop on Metal4 between the signal plates' straps
+set plate_straps [concat {*}[dict values $top_x]]
+foreach bs_shift {12.0 11.0 13.0 10.0 14.0 9.0 15.0} {
+    set clear 1
+    for {set s 0} {$s < 4} {incr s} {
+        set trial [dict merge $bootstrap [dict create orient 90 x0 [expr {($s - 2) * $slot + $bs_shift}] y0 0.0]]
+        set xd [lindex [end_of $trial out] 0]
+        foreach xp $plate_straps {
+            if {abs($xd - $xp) < 1.0} {set clear 0}
+        }
+    }
+    if {$clear} break
+}
 for {set s 0} {$s < 4} {incr s} {
     set bin [lindex $order $s]
-    set x0 [expr {($s - 2) * $slot + 2.0}]
+    set x0 [expr {($s - 2) * $slot + $bs_shift}]
     set bs($bin) [place bootstrap_switch $bootstrap Xbs$bin 90 $x0 $bs_y0]
     dict lappend top_x $bin [drop $bs($bin) out end_of [dict get $bus_y $bin]]
 }
@@ -512,13 +589,13 @@ foreach bin {0 1 2 3} {
 set drv_y0 [expr {$pb_y0 - 6.0 - $drv_h}]
 for {set s 0} {$s < 4} {incr s} {
     set bin [lindex $order $s]
-    set x0 [expr {($s - 2) * $slot + 2.0 + ($pb_w - $drv_w) / 2.0}]
+    set x0 [expr {($s - 2) * $slot + $row_shift + ($pb_w - $drv_w) / 2.0}]
     set drv($bin) [place pb_driver $driver Xdrv$bin 270 $x0 $drv_y0]
 }
 
 # BUSES
-set x_min [expr {-2 * $slot + 1.5 - 3.0}]
-set x_max [expr {2 * $slot + 1.5 - 3.0 + 3.0}]
+set x_min [expr {min(-2 * $slot + min($row_shift, $bs_shift), -$array_edge) - 3.5}]
+set x_max [expr {max(2 * $slot + max($row_shift, $bs_shift) - 3.0, $array_edge) + 3.0}]
 set bs_top [expr {$bs_y0 + $pb_h}]
 set top_bus [dict create vin [expr {$bs_top + 1.5}] vdd [expr {$bs_top + 2.3}] vss [expr {$bs_top + 3.1}]]
 set mid_bus [dict create vcm [expr {$pb_y0 - 1.5}] vdd [expr {$pb_y0 - 2.3}] vss [expr {$pb_y0 - 3.1}]]
@@ -609,7 +686,7 @@ foreach bin {0 1 2 3} {
     top_port top$bin metal3 [expr {[tcl::mathfunc::min {*}[dict get $top_x $bin]] + 0.3}] [dict get $bus_y $bin]
 }
 foreach bin {0 1 2 3} {
-    top_port isl$bin metal7 [dict get $island_x $bin left] [expr {$jog_y + 3.0}]
+    top_port isl$bin metal7 [dict get $island_x $bin right] [expr {$jog_y + 3.0}]
 }
 
 cellname filepath sampler_core $out
