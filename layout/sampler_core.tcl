@@ -1,6 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sampler_core.tcl
-
 set out build/layout
 file mkdir $out $out/dev
 set grid 0.005
@@ -66,7 +63,7 @@ proc device {type name x y params} {
                 polycont {lappend gates [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]}
             }
         }
-        if {[regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> bx1 by1 bx2 by2]} {}
+        regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> bx1 by1 bx2 by2
     }
     set toum [list apply {{x0 u0 u unit} {expr {$x0 + ($u - $u0) * $unit}}}]
     set result [dict create]
@@ -94,7 +91,7 @@ proc device {type name x y params} {
 set track_pitch 0.7
 set track_w 0.3
 
-# name type w(finger) l nf drain gate source bulk
+# name type w(finger) l nf drain gate source bulk, sizes as in the schematic
 # The output switch sits at the right end, next to the array.
 set bootstrap_devices {
     M10 sg13_lv_nmos 0.5 0.13 1 onb on  vss vss
@@ -111,7 +108,7 @@ set bootstrap_devices {
     M1  sg13_lv_nmos 2   0.13 6 in  g   out vss
 }
 
-# two inverters, skewed toward the falling edge of phb
+# two inverters skewed toward the falling edge of phb, sizes as in the core's netlist
 set driver_devices {
     Mdn sg13_lv_nmos 1 0.13 1 phbb phb  vss vss
     Mdp sg13_lv_pmos 2 0.13 4 phbb phb  vdd vdd
@@ -299,7 +296,6 @@ proc place {cell info name orient x0 y0} {
     box values [snap $x0]um [snap $y0]um [snap $x0]um [snap $y0]um
     getcell $cell $orient
     identify $name
-    lassign [dict get $info bbox] xl yl xh yh
     return [dict merge $info [dict create orient $orient x0 [snap $x0] y0 [snap $y0]]]
 }
 
@@ -368,16 +364,12 @@ for {set r -1} {$r <= 4} {incr r} {
 }
 
 # dummy plates joined into rings on Metal5 and TopMetal1
-set ring_out [expr {$array_edge}]
-set ring_in [expr {$array_edge - 2 * $half_plate}]
 foreach side {-1 1} {
-    set a [expr {$side * $ring_in}]
-    set b [expr {$side * $ring_out}]
     set yc [expr {$side * ($array_edge - $half_plate)}]
-    hwire metal5 -$ring_out $ring_out $yc 3.0
-    vwire metal5 $yc -$ring_out $ring_out 3.0
-    hwire metal6 -$ring_out $ring_out $yc 3.0
-    vwire metal6 $yc -$ring_out $ring_out 3.0
+    hwire metal5 -$array_edge $array_edge $yc 3.0
+    vwire metal5 $yc -$array_edge $array_edge 3.0
+    hwire metal6 -$array_edge $array_edge $yc 3.0
+    vwire metal6 $yc -$array_edge $array_edge 3.0
 }
 set corner [expr {-($array_edge - $half_plate)}]
 cut via5 [expr {$corner + $pitch / 2.0}] $corner 1.0
@@ -545,7 +537,7 @@ foreach bin $order {
 }
 set top_x [dict create]
 for {set c 0} {$c < 4} {incr c} {
-    foreach side {left right} bin [list [lindex $left_bins $c] [lindex $right_bins $c]] \
+    foreach bin [list [lindex $left_bins $c] [lindex $right_bins $c]] \
         rows {{0 1} {2 3}} sign {-1 1} {
         set x [expr {[col_x $c] + $sign * $rim}]
         foreach r $rows {
