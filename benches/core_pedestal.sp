@@ -43,7 +43,8 @@ Rphi3 phi3_source phi3 100
 Xcore vdd vss vin vcm phi0 phi1 phi2 phi3 phb0 phb1 phb2 phb3
 + top0 top1 top2 top3 isl0 isl1 isl2 isl3 sampler_core
 
-* The readout switches stay open. sum and vout sit at vcm, where the amplifier holds them during acquisition.
+* The readout switches stay open. sum and vout sit at vcm, where the amplifier
+* holds them during acquisition.
 Xmux vdd vss top0 top1 top2 top3 isl0 isl1 isl2 isl3 vcm vcm vcm
 + vss vss vss vss vss readout_mux
 
