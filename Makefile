@@ -39,16 +39,20 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/sampler_core.gds
+LAYOUTS := sampler_core readout_mux
 
-build/layout/sampler_core.gds: layout/sampler_core.tcl
-	rm -rf build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout.log 2>&1
-	@test -s $@ && test -s build/layout/bootstrap_switch.gds || { tail build/layout.log; exit 1; }
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-picture: doc/sampler_core_layout.png
+# each run generates its kit devices into a folder of its own
+build/layout/%.gds: layout/%.tcl layout/switch_cell.tcl
+	@mkdir -p build/layout
+	rm -rf $@ build/layout/dev/$*
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1
+	@test -s $@ || { tail build/layout/$*.log; exit 1; }
 
-doc/sampler_core_layout.png: build/layout/sampler_core.gds scripts/layout_png.py
+picture: doc/sampler_core_layout.png doc/readout_mux_layout.png
+
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r scripts/layout_png.py
 
 # SEQUENCER
