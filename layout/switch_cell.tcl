@@ -109,6 +109,17 @@ set bootstrap_devices {
     M1  sg13_lv_nmos 2   0.13 6 in  g   out vss
 }
 
+# The readout switch is the same cell with a single 2 um finger between a and
+# b, and a boost reference of its own.
+set readout_devices {}
+foreach {name type w l nf d g s b} $bootstrap_devices {
+    switch $name {
+        M1 {lassign {1 a b} nf d s}
+        M2 {set s ref}
+    }
+    lappend readout_devices $name $type $w $l $nf $d $g $s $b
+}
+
 
 proc span_add {var net x} {
     upvar $var spans
@@ -330,4 +341,15 @@ proc top_port {name layer x y} {
     box values [snap [expr {$x - 0.15}]]um [snap [expr {$y - 0.15}]]um [snap [expr {$x + 0.15}]]um [snap [expr {$y + 0.15}]]um
     label $name FreeSans 0.3um 0 0 0 c $layer
     port make
+}
+
+# vias from a Metal3 track up to Metal5 or TopMetal1, with their landing pads
+proc stack {x y upto} {
+    cut via3 $x $y 0.3
+    cut metal4 $x $y 0.5
+    cut via4 $x $y 0.3
+    cut metal5 $x $y 1.6
+    if {$upto eq "metal5"} return
+    cut via5 $x $y 1.0
+    cut metal6 $x $y 2.6
 }

@@ -87,47 +87,3 @@ C {lab_pin.sym} 900 -370 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 -470 0 0 {name=l61 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 980 -470 0 1 {name=l62 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 820 -430 0 0 {name=l63 sig_type=std_logic lab=rst}
-T {ESTIMATED WIRE} 800 -200 0 0 0.3 0.3 {}
-C {capa.sym} 850 -100 0 0 {name=C1
-m=1
-value=20f
-}
-C {lab_pin.sym} 850 -130 0 1 {name=l64 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 850 -70 0 1 {name=l65 sig_type=std_logic lab=vss}
-T {estimated wire, until drawn} 870 -110 0 0 0.2 0.2 {}
-C {capa.sym} 950 -100 0 0 {name=C2
-m=1
-value=50f
-}
-C {lab_pin.sym} 950 -130 0 1 {name=l66 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 950 -70 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {capa.sym} 850 50 0 0 {name=C3
-m=1
-value=10f
-}
-C {lab_pin.sym} 850 20 0 1 {name=l68 sig_type=std_logic lab=rd0}
-C {lab_pin.sym} 850 80 0 1 {name=l69 sig_type=std_logic lab=vss}
-C {capa.sym} 950 50 0 0 {name=C4
-m=1
-value=10f
-}
-C {lab_pin.sym} 950 20 0 1 {name=l70 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 950 80 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {capa.sym} 1050 50 0 0 {name=C5
-m=1
-value=10f
-}
-C {lab_pin.sym} 1050 20 0 1 {name=l72 sig_type=std_logic lab=rd2}
-C {lab_pin.sym} 1050 80 0 1 {name=l73 sig_type=std_logic lab=vss}
-C {capa.sym} 1150 50 0 0 {name=C6
-m=1
-value=10f
-}
-C {lab_pin.sym} 1150 20 0 1 {name=l74 sig_type=std_logic lab=rd3}
-C {lab_pin.sym} 1150 80 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {capa.sym} 1250 -100 0 0 {name=C7
-m=1
-value=10f
-}
-C {lab_pin.sym} 1250 -130 0 1 {name=l76 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 1250 -70 0 1 {name=l77 sig_type=std_logic lab=vss}
