@@ -174,13 +174,26 @@ foreach bin {0 1 2 3} {
     set pb($bin) [place bootstrap_switch $bootstrap Xpb$bin 270 $pb_x0($bin) $pb_y0]
 }
 
-# exits: shields between the lanes down to the jog, stubs on the lane's free side
+# Exits and stubs run between vss lines down to the jog. A stub branches off
+# two lanes to the left of its exit, past a vss line that starts below the
+# branch, so that both see vss on either side.
 dict for {x full} $shield_bottom {
     tm2_v $x $below_array [expr {$jog_y + 3.0}]
 }
-set lane_shield [expr {[col_x 1] + 16.0}]
-tm2_v $lane_shield -$dummy_row_y [expr {$jog_y + 3.0}]
-cut via6 $lane_shield -$dummy_row_y 2.0
+set lane_shields [dict create]
+foreach bin {0 1 2 3} {
+    set xr [dict get $island_x $bin right]
+    dict set lane_shields [expr {$xr + 4.0}] -$dummy_row_y
+    if {$stub($bin) > 0.01} {
+        dict set lane_shields [expr {$xr - 4.0}] [expr {$stub_top - 3.0}]
+        dict set lane_shields [expr {$xr - 12.0}] -$dummy_row_y
+    }
+}
+dict for {x y} $lane_shields {
+    if {[dict exists $shield_bottom $x]} continue
+    tm2_v $x $y [expr {$jog_y + 3.0}]
+    cut via6 $x [expr {$jog_y + 4.0}] 2.0
+}
 foreach bin {0 1 2 3} {
     set xr [dict get $island_x $bin right]
     lassign [end_of $pb($bin) out] xo yo
@@ -188,19 +201,14 @@ foreach bin {0 1 2 3} {
     tm2_h $xr $xo $jog_y
     tm2_v $xo $jog_y $yo
     if {$stub($bin) > 0.01} {
-        set xs [expr {$xr - 4.0}]
+        set xs [expr {$xr - 8.0}]
         tm2_h $xr $xs $stub_top
-        tm2_v $xs $stub_top [expr {$stub_top - $stub($bin) + 4.0}]
+        tm2_v $xs $stub_top [expr {$stub_top - max($stub($bin) - 8.0, 1.0)}]
     }
 
     # stack down to the switch's Metal3 track
     cut via6 $xo $yo 2.0
-    cut metal6 $xo $yo 2.6
-    cut via5 $xo $yo 1.0
-    cut metal5 $xo $yo 1.6
-    cut via4 $xo $yo 0.3
-    cut metal4 $xo $yo 0.5
-    cut via3 $xo $yo 0.3
+    stack $xo $yo metal6
     puts "island $bin: TopMetal2 [format %.1f $longest] um, stub below the array [format %.1f $stub($bin)] um"
 }
 
@@ -321,7 +329,8 @@ foreach buses [list $top_bus $mid_bus $bottom_bus] {
 
 # SHIELDS
 # Metal5 on vss between the islands and everything below them outside the
-# array, with clearance around the island stacks.
+# array, with clearance around the island stacks. Below the array TopMetal1
+# strips on vss lie under the exits and stubs too, and tie the lane shields.
 set shield_left [expr {$x_min}]
 set shield_right [expr {$x_max}]
 # strips under 30 um, where the kit would ask for slits
@@ -333,6 +342,8 @@ for {set i 0} {$i < $strips} {incr i} {
     set y1 [expr {$strip_bottom + $i * $strip_h}]
     rect metal5 $shield_left $y1 $shield_right [expr {$y1 + $strip_h - 1.0}]
     cut via4 [expr {$x_min + 0.3}] [expr {$y1 + 1.0}] 0.3
+    rect metal6 $shield_left [expr {$y1 + 1.5}] $shield_right [expr {min($y1 + $strip_h, $strip_top - 2.0) - 1.0}]
+    cut via5 [expr {$x_min + 2.0}] [expr {$y1 + 2.5}] 1.0
 }
 rect metal5 $shield_left [expr {$array_edge - 1.0}] $shield_right [expr {$bs_y0 - 1.5}]
 cut via4 [expr {$x_min + 0.3}] [expr {$bs_y0 - 2.5}] 0.3

@@ -1,8 +1,7 @@
 # klayout -zz -rd gds=GDS -rd png=PNG -r scripts/layout_png.py
 import pya
 
-WIDTH = 900
-HEIGHT = 900
+LONGER_SIDE = 900
 
 view = pya.LayoutView()
 view.load_layout(gds, False)
@@ -30,5 +29,8 @@ for (layer, datatype), colour in colours.items():
     props.frame_color = colour
     props.dither_pattern = 0 if layer in (134, 36) else 5
     view.insert_layer(view.end_layers(), props)
+# the picture takes the layout's proportions
+box = view.active_cellview().layout().top_cell().dbbox()
+scale = LONGER_SIDE / max(box.width(), box.height())
 view.zoom_fit()
-view.save_image(png, WIDTH, HEIGHT)
+view.save_image(png, round(box.width() * scale) + 20, round(box.height() * scale) + 20)
