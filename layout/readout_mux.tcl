@@ -4,13 +4,11 @@ source layout/switch_cell.tcl
 # The island switch's a (sum) leaves at the right end between vss shields,
 # and its island b lands at the left end beside the quiet reference.
 set readout [draw_row readout_switch $readout_devices \
-    {vss vss:a a vss:a b ref cb - ct - p - g - onb on vdd} {g - p onb on - ct vdd vss} \
-    {vdd vss ref b on} {a}]
+    {vss vss:a a vss:a b ref cb - ct - p - g - onb on vdd} $switch_lower {vdd vss ref b on} {a}]
 
 # The reset switch brings both of its ends to the right end, where vout and
 # sum run, so that neither crosses the phase lines at the landing end.
-set reset [draw_row reset_switch $bootstrap_devices \
-    {vss vss:out out vss:out in cb - ct - p - g - onb on vdd} {g - p onb on - ct vdd vss} \
+set reset [draw_row reset_switch $bootstrap_devices $switch_upper $switch_lower \
     {vdd vss on} {out in}]
 
 # READOUT MUX

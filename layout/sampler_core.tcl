@@ -264,6 +264,27 @@ foreach bin {0 1 2 3} {
     hwire metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $yb 0.3
 }
 
+# TOP-PLATE TRIM
+# A Metal4 plate on an output drop, between a Metal3 vss plate and the Metal5
+# shield, brings each top plate up to the most loaded one. Areas in um2 are
+# taken from the extraction.
+set trim_area [dict create 0 31 1 66 2 0 3 25]
+set trim_w 12.0
+set trim_y [expr {[tcl::mathfunc::max {*}[dict values $bus_y]] + 2.0}]
+foreach bin {0 1 2 3} {
+    set area [dict get $trim_area $bin]
+    if {$area <= 0} continue
+    set xd [lindex [dict get $top_x $bin] end]
+    set x1 [expr {$xd - $trim_w / 2.0}]
+    set x2 [expr {$xd + $trim_w / 2.0}]
+    set y2 [expr {$trim_y + $area / $trim_w}]
+    rect metal4 $x1 $trim_y $x2 $y2
+    rect metal3 [expr {$x1 - 2.0}] [expr {$trim_y - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+    cut via3 [expr {$x1 - 1.0}] $trim_y
+    cut metal4 [expr {$x1 - 1.0}] $trim_y 0.5
+    cut via4 [expr {$x1 - 1.0}] $trim_y
+}
+
 # drivers below their switches
 set drv_y0 [expr {$pb_y0 - 6.0 - $drv_h}]
 for {set s 0} {$s < 4} {incr s} {

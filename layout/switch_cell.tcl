@@ -88,7 +88,7 @@ proc device {type name x y params} {
 # Metal2 to the upper channel, gates and guard rings drop to the lower one.
 # Metal3 tracks in both channels run only as far as their connections, and a
 # Metal4 link within each net's span joins its two tracks. The level above
-# lands on the tracks of the ports at the left end, and on "out" at the right.
+# lands on the tracks of the ports at the left end, and on the outputs at the right.
 set track_pitch 0.7
 set track_w 0.3
 
@@ -288,8 +288,9 @@ proc draw_row {cell devices upper lower landed right_nets} {
     return [dict create tracks $tracks land $land right $right bbox $bbox]
 }
 
-set bootstrap [draw_row bootstrap_switch $bootstrap_devices \
-    {vss vss:out out vss:out in cb - ct - p - g - onb on vdd} {g - p onb on - ct vdd vss} \
+set switch_upper {vss vss:out out vss:out in cb - ct - p - g - onb on vdd}
+set switch_lower {g - p onb on - ct vdd vss}
+set bootstrap [draw_row bootstrap_switch $bootstrap_devices $switch_upper $switch_lower \
     {vdd vss in on} {out}]
 
 # PLACEMENT OF ROTATED CELLS
