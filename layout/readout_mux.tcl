@@ -7,7 +7,7 @@ set readout [draw_row readout_switch $readout_devices \
     {vss vss:a a vss:a b ref cb - ct - p - g - onb on vdd} $switch_lower {vdd vss ref b on} {a}]
 
 # The reset switch brings both of its ends to the right end, where vout and
-# sum run, so that neither crosses the phase lines at the landing end.
+# sum run, so that neither crosses the read lines at the landing end.
 set reset [draw_row reset_switch $bootstrap_devices $switch_upper $switch_lower \
     {vdd vss on} {out in}]
 
