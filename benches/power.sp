@@ -18,7 +18,7 @@ Vhold hold 0 0
 Bsource vin_source 0 V=0.6 + 0.2*sin(2*pi*freq*time)
 Rsource vin_source vin 100
 
-Xip vdd vdd_d 0 vin vcm iref clk rst_n run hold hold hold hold vout bin1 bin0 valid molar_bins
+Xip vdd vdd_d 0 vin vcm iref clk rst_n run hold hold hold hold hold vout bin1 bin0 valid molar_bins
 Cload vout 0 2p
 
 .control

@@ -5,7 +5,7 @@ module sequencer (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       run,
-  input  logic [3:0] hold,       // extra input periods between the last sample and the first readout
+  input  logic [4:0] hold,       // extra input periods between the last sample and the first readout
   output logic [3:0] phb_lo,     // value of each line in the low half of this cycle
   output logic [3:0] phb_hi,     // value of each line in the high half of the next cycle
   output logic [3:0] phi_lo,
@@ -25,12 +25,12 @@ module sequencer (
   // STATE
   logic [2:0] sub;               // free-running cycle count modulo one input period
   logic [3:0] period;            // 0, 1 acquisition; 2 to 9 readout; IDLE
-  logic [3:0] hold_left;         // hold periods still to run before the readout
+  logic [4:0] hold_left;         // hold periods still to run before the readout
   logic       valid_q;
 
   logic [2:0] sub_next;
   logic [3:0] period_next;
-  logic [3:0] hold_next;
+  logic [4:0] hold_next;
 
   always_comb begin
     sub_next    = sub + 3'd1;
@@ -40,9 +40,9 @@ module sequencer (
     if (sub == 3'd7) begin
       if (period == IDLE || period == LAST) begin
         period_next = run ? 4'd0 : IDLE;
-        hold_next   = run ? hold : 4'd0;
+        hold_next   = run ? hold : 5'd0;
       end else if (holding(period, hold_left)) begin
-        hold_next   = hold_left - 4'd1;
+        hold_next   = hold_left - 5'd1;
       end else begin
         period_next = period + 4'd1;
       end
@@ -53,7 +53,7 @@ module sequencer (
     if (!rst_n) begin
       sub       <= 3'd0;
       period    <= IDLE;
-      hold_left <= 4'd0;
+      hold_left <= 5'd0;
       valid_q   <= 1'b0;
     end else begin
       sub       <= sub_next;
@@ -70,11 +70,11 @@ module sequencer (
     return 5'd31;
   endfunction
 
-  function automatic logic holding(input logic [3:0] p, input logic [3:0] h);
-    return p == 4'd2 && h != 4'd0;
+  function automatic logic holding(input logic [3:0] p, input logic [4:0] h);
+    return p == 4'd2 && h != 5'd0;
   endfunction
 
-  function automatic logic reading(input logic [3:0] p, input logic [3:0] h);
+  function automatic logic reading(input logic [3:0] p, input logic [4:0] h);
     return p >= 4'd2 && p <= LAST && !holding(p, h);
   endfunction
 
@@ -87,7 +87,7 @@ module sequencer (
     return 2'((p - 4'd2) >> 1);
   endfunction
 
-  function automatic logic in_valid_window(input logic [2:0] s, input logic [3:0] p, input logic [3:0] h,
+  function automatic logic in_valid_window(input logic [2:0] s, input logic [3:0] p, input logic [4:0] h,
                                            input logic [3:0] first, input logic [3:0] last);
     logic [3:0] j;
     j = slot_cycle(s, p);
@@ -102,7 +102,7 @@ module sequencer (
   // never had one.
   function automatic logic [12:0] line_values(input logic [5:0] a, input logic [4:0] r,
                                               input logic [2:0] s, input logic [3:0] p,
-                                              input logic [3:0] h);
+                                              input logic [4:0] h);
     logic [3:0] phb, phi, rd;
     logic       rst;
     phb = '0;

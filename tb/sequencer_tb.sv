@@ -8,7 +8,7 @@ module sequencer_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       run = 1'b0;
-  logic [3:0] hold = 4'd0;
+  logic [4:0] hold = 5'd0;
   logic [3:0] phb_lo, phb_hi, phi_lo, phi_hi, rd_lo, rd_hi;
   logic       rst_lo, rst_hi, valid;
   logic [1:0] bin;
@@ -49,6 +49,7 @@ module sequencer_tb;
   bit  busy = 0;
   int  frames = 0;
   int  sample_cycle[4];
+  int  holds[13] = '{0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 15, 20, 31};
 
   function automatic int frame_length(input int n);
     return 80 + 8 * n;
@@ -175,23 +176,31 @@ module sequencer_tb;
     @(negedge clk);
     rst_n = 1'b1;
 
-    // back-to-back frames with every hold from 0 to 9 and the longest one
+    // back-to-back frames with every hold from 0 to 9, the 1 us hold and the longest one
     run <= 1'b1;
-    for (int n = 0; n <= 10; n++) begin
-      hold <= n == 10 ? 4'd15 : 4'(n);
+    foreach (holds[i]) begin
+      hold <= 5'(holds[i]);
       @(negedge clk);
       wait (busy && frame_hold == hold);
       wait_cycles(5);
     end
 
     // hold changed in the middle of a frame and in the middle of a hold
-    hold <= 4'd3;
+    hold <= 5'd3;
     @(negedge clk);
     wait (busy && frame_hold == 3);
     wait_cycles(20);
-    hold <= 4'd7;
+    hold <= 5'd7;
     wait_cycles(frame_length(3) - 30);
-    hold <= 4'd0;
+    hold <= 5'd20;
+    @(negedge clk);
+    wait (busy && frame_hold == 20);
+    wait_cycles(100);
+    hold <= 5'd31;
+    wait_cycles(50);
+    hold <= 5'd1;
+    wait_cycles(frame_length(20) - 160);
+    hold <= 5'd0;
     @(negedge clk);
     wait (busy && frame_hold == 0);
 
