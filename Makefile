@@ -12,19 +12,12 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 CONFIG := signoff/molar_bins.toml
 
-.PHONY: all build netlist sequencer schedules check-tcl check-sequencer test signoff review setup clean
+.PHONY: all build netlist sequencer check-tcl check-sequencer test signoff review setup clean
 
 all: build
 	signoff sim $(CONFIG) function --corner typical
 
-build: netlist sequencer schedules
-
-# BENCH SCHEDULES
-schedules: build/bench/pedestal.inc build/bench/droop.inc
-
-build/bench/%.inc: benches/%.schedule scripts/schedule.tcl
-	@mkdir -p build/bench
-	tclsh scripts/schedule.tcl $< $@
+build: netlist sequencer
 
 # LEAF CELLS
 netlist: $(NETLISTS)

@@ -2,27 +2,30 @@ molar-bins channel, pedestals of the four bins with a DC input
 .include spice/sampler_core.spice
 .include spice/channel.spice
 .include benches/channel_bench.inc
-.include build/bench/pedestal.inc
+.include benches/sequencer_rtl.inc
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sequencer.vvp"]
 .options method=gear
-
-* reset, one acquisition period and the four readout slots from the clock edge at tschedule
-.param tschedule='tclock + 50p + 2*period'
-.csparam schedule_start={tschedule}
 
 * INPUT
 Vsource vin_source 0 0.6
 Rsource vin_source vin 100
 
+* Frame 2 is read. In frame 1 the bias is still settling after power-up: its bins came 0.3 to
+* 1.4 mV off those of frame 2, most in bin 0.
+* Bin k is read in slot cycles 13 to 15, from frame cycle 29 + 16k.
+.csparam frame2_start={tframe + 80*period} tstop={tframe + 159*period + 1n}
+
 .control
 set num_threads=1
+* ngspice forces trtol to 1 for the XSPICE sequencer; restore the default for the analog nodes
+set xtrtol=7
 set numdgt=10
 save v(vout)
-tran 0.5n 605n
+tran 1n $&tstop
 
-* bin k: vout averaged over cycles 13 to 15 of its slot
 let slot = 0
 while slot < 4
-  let w = schedule_start + (26 + 16*slot + 13)*cycle
+  let w = frame2_start + (29 + 16*slot)*cycle
   let e = w + 2*cycle
   meas tran x{$&slot} avg v(vout) from=$&w to=$&e
   print x{$&slot} >> values.txt
