@@ -1,6 +1,8 @@
 molar-bins sampler, effective sampling instant of each bin
 .include spice/sampler_core.spice
-.options method=gear
+* At the default reltol of 1e-3 a mismatch sample's instants moved by up to 3.5 ps with the ramp's
+* slope, from integration error alone; at 1e-4 they agree within 0.4 ps.
+.options method=gear reltol=1e-4
 
 * TIMING
 * Frame cycle n starts where the clock source crosses half the supply at tc(n). The acquisition
@@ -16,7 +18,8 @@ molar-bins sampler, effective sampling instant of each bin
 * The ramp starts before the bin's sampling switch closes, because vcm (1 ns) must settle to the
 * charging current, and returns to the level 2 ns after the instant, so that the top plate stands at
 * the same voltage in both periods when it is released.
-.param level=0.6 slope=50meg lead=6.5n
+* A ramp of 30 mV/ns keeps vin within the input range of 0.4 to 0.8 V over the 6.5 ns lead.
+.param level=0.6 slope=30meg lead=6.5n
 * source_delay moves the input against the clock, which must move every instant by as much
 .param source_delay=0
 .func ts(n) {tc(n) + source_delay}
