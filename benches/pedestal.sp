@@ -10,10 +10,12 @@ molar-bins channel, pedestals of the four bins with a DC input
 Vsource vin_source 0 0.6
 Rsource vin_source vin 100
 
-* Frame 2 is read. In frame 1 the bias is still settling after power-up: its bins came 0.3 to
-* 1.4 mV off those of frame 2, most in bin 0.
+* The clock starts once the bias has settled after power-up, and frame 1 is read. With the clock
+* at 25 ns, frame 1's bins came 0.3 to 1.4 mV off those of frame 2, because 10 uA takes about half
+* a microsecond to charge the mirror gates.
 * Bin k is read in slot cycles 13 to 15, from frame cycle 29 + 16k.
-.csparam frame2_start={tframe + 80*period} tstop={tframe + 159*period + 1n}
+.param tclock=600n
+.csparam frame_start={tframe} tstop={tframe + 79*period + 1n}
 
 .control
 set num_threads=1
@@ -25,7 +27,7 @@ tran 1n $&tstop
 
 let slot = 0
 while slot < 4
-  let w = frame2_start + (29 + 16*slot)*cycle
+  let w = frame_start + (29 + 16*slot)*cycle
   let e = w + 2*cycle
   meas tran x{$&slot} avg v(vout) from=$&w to=$&e
   print x{$&slot} >> values.txt

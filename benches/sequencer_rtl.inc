@@ -1,7 +1,7 @@
 * TIMING
 * rst_n is released between clock edges, so the first frame starts on the edge at tframe,
 * eight cycles after the first edge that sees rst_n high.
-.param trelease=40n
+.param trelease='tclock + 15n'
 .param tframe='tclock + 50p + 10*period'
 
 .include benches/sequencer_cosim.inc
