@@ -124,3 +124,98 @@ from ``signoff run signoff/molar_bins.toml`` (``make test``), in each bench's ru
      - The reset switch is boosted from vout.
      - ``function`` bench, ``rst_oxide_v``: the reset switch's gate against the lower of its two ends
        over a frame, 1.08, 0.97 and 1.20 V at typical, slow and fast, each within its corner's VDD.
+
+Review of the first transistor channel
+--------------------------------------
+
+The first whole channel, which met every transistor row on the schematic, was read again with its
+netlists, benches and design notes, and the remaining work (the drawn core, the model, the logic and
+the CPU budget) was read once more after that. Ten more findings came back (13 to 22). The model's
+part of 18 and 19 belongs to the model and its agreement bench, which are on the pending list.
+Figures here are from ``signoff sim`` runs of single benches at the corners named, on the extracted
+core and mux unless a figure says schematic, and from the timed CI run recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The unity-gain reset loop had 54.7 and 52.6 degrees of margin at slow and fast, and the
+       reset rang, so the residual spread over the four slots by 4.0 mV at fast.
+     - serious
+     - The second-stage PMOS and the mirror were shrunk to lift their poles, Cc is 1.2 pF, and the
+       nulling resistor is rsil, whose rise with temperature tracks 1/gm of the output device.
+     - Locked row ``reset_phase_margin`` in CI: 71.8, 72.9 and 69.1 degrees (``loop``), with
+       flip-around at 77.4, 77.7 and 75.8. Project row ``reset_spread`` in CI on
+       ``function.reset_spread_mv`` (at most 0.3 mV).
+   * - 14
+     - The noise bench left the tracking switches barely on at slow, so the tracking share (62.7 uV)
+       came out below kT/C.
+     - serious
+     - Each closed switch keeps the boost voltage of a transient at the same corner in the .noise
+       runs. The summing node is set through a noiseless 30 Mohm, which also took the amplifier off
+       its rail in readout.
+     - ``noise`` in CI prints kT/C of the hold node beside the tracking share and withholds its
+       figure if the share is below it. Tracking shares 90.0, 75.9 and 103.2 uV against 89.7, 75.5
+       and 103.1 uV (schematic core). The stretch row is now missed (178, 153 and 207 uV), see the
+       design notes.
+   * - 15
+     - The pedestal bench ran a schedule of its own instead of the product's frame, and its I axis
+       had a mean of 0.70 mV over 16 samples.
+     - serious
+     - The bench runs the sequencer's RTL through d_cosim with a DC input and reads one frame.
+     - Locked rows ``pedestal_mismatch_i`` and ``_q`` in CI, 16 samples at each corner on the
+       extracted core and mux; the README gives the means of both axes.
+   * - 16
+     - CI took about 190 CPU-minutes before the drawn core, the model and the faults, with ngspice
+       forcing trtol to 1 wherever the XSPICE sequencer runs.
+     - serious
+     - ``set xtrtol=7`` in every deck with an XSPICE device. The drawn blocks are simulated from a
+       netlist with merged fingers. The pedestal bench reads its first frame.
+     - Function at typical: 45.7k iterations and 12.7k timepoints, 145 CPU-seconds (5 minutes
+       before), phase error 0.704 against 0.70 degree. Phase at typical: 684 CPU-seconds (27 to 30
+       minutes before). The README's CPU table from the timed CI run.
+   * - 17
+     - Bin values were not shown to be converged.
+     - minor
+     - Halved reltol on one run of each figure.
+     - Phase at typical with reltol 5e-4: max error 0.0476 against 0.0463 degree, mean lag 0.686
+       against 0.679. Pedestal (typical, seed 1): I moved 0.013 mV and Q 0.062 mV, and a further
+       halving moved them by 0.010 and 0.051 mV, so the bench's numerical spread is about 0.05 mV.
+       Reset spread at fast: 0.0722 against 0.0721 mV.
+   * - 18
+     - The reset residual carries each bin into the next, and the model has no term for it.
+     - serious
+     - The reset loop settles (finding 13). The model's carry term is part of the model.
+     - ``reset_spread`` row in CI; the model's carry is on the pending list with the model.
+   * - 19
+     - A circuit fault that must move a model figure cannot be caught by agreement.
+     - serious
+     - That fault is to be aimed at the systematic skew row, whose instants the model reads.
+     - The row ``systematic_skew`` on ``instants.systematic_skew_ps`` is in CI; the fault comes with
+       the model and is on the pending list.
+   * - 20
+     - The CPU budget did not close, because the pedestal, droop and power decks had no XSPICE
+       device and gained nothing from trtol.
+     - serious
+     - The pedestal bench starts its clock once the bias has settled and reads frame 1, and only
+       vout is saved. Faults aim at the loop bench (seconds) and LVS.
+     - Pedestal at typical: 24.6k iterations against 43.8k for frame 2. The README's CPU table.
+   * - 21
+     - hold[3:0] could not make the 1 us hold of the droop row.
+     - minor
+     - hold is five bits. The droop bench runs the sequencer's frame with holds of 20 and 0.
+     - Frame test (``make check-sequencer``): holds 0 to 9, 15, 20 and 31 and changes mid-hold, on
+       the RTL and on the gate netlist. Locked row ``droop`` in CI.
+   * - 22
+     - The tracking bench read the bottom-plate switch's threshold through a device probe, which
+       extraction renumbers.
+     - minor
+     - PB_0 counts as open once its gate is within 0.4 V of vcm, from node voltages only.
+     - ``tracking`` on the extracted core: tau 239.8 ps and PB_0 delay 81.7 ps at typical, 395.8
+       and 115.9 ps at slow, 183.5 and 60.8 ps at fast.

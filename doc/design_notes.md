@@ -1,11 +1,13 @@
 # Design notes
 
-Each note is a failure met while building the first transistor-level channel, with its cause and the fix. Figures name the run that produced them.
+Each note is a failure met while building the channel and drawing its core, with its cause and the fix. Figures name the run that produced them.
 
 ## Sequencer
 
 - **phi_3 closed in every hold period.** The first decode took the cycle after the acquisition as "period 2, cycle 0", which every hold period also is. The frame test (`make check-sequencer`) caught phi_3 high in cycle 24, 32 and so on of frames with a hold. The acquisition lines of the next half cycle are now decoded from the current cycle count plus one.
 - **Restarts moved the phase by multiples of 45 degrees in the plan.** Nothing tied a frame's first edge to the modulation. The cycle counter modulo 8 now runs freely from reset, and a frame starts only on its boundary, eight cycles after the first clock edge that sees rst_n high or later. The frame test restarts `run` at all eight clock offsets.
+
+- **hold[3:0] could not make the droop row's 1 us hold.** Fifteen periods are 750 ns, so the droop bench ran a schedule of its own. hold is now five bits (up to 31 periods), which takes one more flip-flop (13 in all). The frame test runs holds 0 to 9, 15, 20 and 31, a change of hold from 3 to 7 mid-hold, and 20 to 31 to 1 mid-hold in one frame, on the RTL and on the gate netlist (27 frames, 6669 half-cycle checks, no failure). With the hold register cut back to four bits the same test reports 1293 failures.
 
 ## Bias and amplifier
 
@@ -14,6 +16,8 @@ Each note is a failure met while building the first transistor-level channel, wi
 - **vcm moved from 0.75 to 0.60 V.** At slow and -40 C the input range is 0.50 to 0.78 V. At 0.75 V the input device on the mirror side has about 0.1 V of drain-source voltage. 0.60 V is also the input's centre, so a readout step is at most 0.2 V.
 - **1 Tohm level-setting resistors failed at fast.** Leakage into sum at 85 C moved vout by 20 mV in the loop bench. 100 Mohm puts the pole near 3 kHz, still far below crossover.
 - **Recovery from the rail is slow.** With vout at the rail when reset closes, the input pair is in triode and recovery at slow took about 35 ns. The reset phase must start well before the first readout, which the frame gives (rst is closed through acquisition).
+
+- **The reset loop rang, and each bin leaked into the next slot's reset.** In unity-gain reset the amplifier had 55.8, 54.7 and 52.6 degrees of margin, and v(sum) - v(vcm) before rst opened spread by 1.1, 0.5 and 4.0 mV over the four slots. When rst closes, vout still holds the previous bin, so sum jumps by up to 220 mV. The amplifier slewed for about 8 ns and then rang with a period near 10 ns, and 23 ns later the residual still followed the previous bin (8.5 mV after the highest bin against 4.4 to 4.9 mV after the others, at fast). M6's 0.8 pF of gate and the 20/1 um mirror both put poles near 90 MHz, and the rppd nulling resistor moved against 1/gm of M6 over the corners: lowest at fast, where the loop rang, and highest at slow, where it left a doublet with a 5 ns tail. No rppd value served both ends. M6 is now 100/0.5 um, the mirror 10/0.5 um, Cc 1.2 pF, and Rz 1.9 kohm of rsil, which rises with temperature as 1/gm of M6 does. At the same 188 uA the reset margin is 71.8, 72.9 and 69.1 degrees and the flip-around margin 77.4, 77.7 and 75.8 (`signoff sim ... loop`), and the spread is 0.086, 0.034 and 0.072 mV (`signoff sim ... function`, schematic core), 0.0722 mV at fast with reltol halved. DC gain fell to 57 to 59 dB, which is common to every bin.
 
 ## Switches and sampler
 
@@ -24,6 +28,17 @@ Each note is a failure met while building the first transistor-level channel, wi
 - **Readout switch charge shifted vout by 78 to 112 mV** in a readout transient with the sampling cell in every position. Opening the reset switch pulled sum down by about 50 mV at slow, and closing an island switch drew its 12 um channel's charge from the island and sum. The island switches are now a copy of the cell with a 2 um main device (readout_switch), which still meets 1 kohm near vcm.
 - **The island switch charged its boost capacitor from the summing node.** With its bootstrap input on sum, each closing pulled about 30 fC from sum, which read as +60 to +100 mV on every bin in the first whole-channel run. readout_switch has a separate boost reference pin, tied to vcm for the island switches, so the boost charge comes from the driven vcm node and only the 2 um channel's charge is drawn from sum. The common offset on bin 0 fell from +100 to +31 mV at typical.
 - **The reset loop rang and left 1.6 mV after four cycles** with the 2 um switch in the unity-gain loop, and that residual carried into the next bin, so bin 0 (reset since the frame start) read 2 to 3 mV apart from the others in the pedestal bench. The reset switch is the full 12 um cell again. Its charge at opening lands on sum alike for every bin, so it only adds to the common offset.
+
+## Layout and extraction
+
+- **The kit deck found pSD.i, pSD.j and M2.b on generator devices.** The generator's guard ring sat too close to the gate end when only bottom gate contacts are drawn, a gate strap at the centre of a multi-finger gate bar left a 0.055 um notch, and on 0.5 um devices the drain metal came within 0.105 um of the gate pad. Every device now has `set_y_to_guard 0.55` and `gate_to_polycont 0.35`, and the strap sits under the first gate contact.
+- **Opposite islands coupled by 15 to 16 fF.** The first floorplan ran two TopMetal2 straps per column with unshielded nested loops, so each island's step when its switch opened moved the charge held on the other. The nominal p0 - p2 of the core was 0.8 mV against 0.02 mV on the schematic. The islands were rebuilt on a 4 um grid with vss lines between them and shield loops between the nested loops, which brings island-to-island coupling to 1.4 fF at most.
+- **Full-length Metal3 tracks slowed the tracking.** Tracks running the whole height of the switch cell put 40 to 47 fF on the boosted gate and the boost node, which weakened the boost, and tau at slow rose to 538 ps. Each track now ends at its last connection and the devices were reordered: 22 fF, and 396 ps at slow (`signoff sim ... tracking`, extracted).
+- **Equal island lengths did not give equal capacitance.** The islands extracted at 64.5, 51.3, 69.0 and 60.3 fF, because each stub ran beside its own exit and faced vss on one side only. Each stub now runs two lanes from its exit behind a vss line, with TopMetal1 vss strips under exits and stubs. The islands now extract within 1.3 fF of each other with no trim.
+- **Matched islands made the systematic pedestal worse.** Once the islands matched, the core's I mean went to -0.45 mV and its Q mean to -0.35 mV at typical, because the top-plate wiring (37 to 48 fF) sets how the sampling switch's charge divides between top plate and island (about +0.07 mV per fF of top plate and -0.08 mV per fF of island). A Metal4 trim plate on three of the output drops, sized from the extraction, brings the top plates within 0.3 fF of each other.
+- **The readout mux's estimated loads were low.** Drawn, sum carries 37 fF (estimate 20 fF), vout 72 fF (50 fF) and each rd line about 50 fF (10 fF). The reset margin and spread above hold with the drawn mux in the channel.
+- **Smaller slips.** A Metal5 shield wider than 30 um broke the slit rule and is split into strips. A shield link beside an island's via stack shorted the island to vss in LVS. The mux's lower vss line landed on the switches' output metal and shorted vss to sum and vout. TopMetal1 strips reached the array's dummy row (TM1.b). Each was moved.
+- **Magic's extraction split every finger into a device of its own.** The core's 128 devices became 256 and the channel's transistor benches cost 60 % more (the function bench at fast 206 CPU-seconds against 126 on the schematic). Merging the parallel fingers of the same netlist brought it to 121 s. The project now writes its own extraction of the drawn blocks, with each multi-finger device as one instance of the schematic's width and finger count and the drawn junction areas summed onto it. Copies with m would have shared one mismatch draw sized for one finger.
 
 ## Start-up and idle
 
@@ -49,6 +64,13 @@ Each note is a failure met while building the first transistor-level channel, wi
 
 - **A failed measurement can look like a value.** A `meas min/max` over a window past the end of the run returned 0 without an error, and a failed `meas` keeps its old value. Every deck uses a name once per run, and the post scripts refuse a missing, duplicated or non-numeric value.
 - **ngspice's `.control` cannot read `.param` values.** `meas ... when v(x)='vdd/2'` fails with `RHS "vdd/2" invalid`. `.csparam` passes the values in.
+
+- **Probes through the channel into a drawn block found no net.** signoff renames a probe of an extracted block one level below the deck (v(xcore.xpb0.g) becomes v(xcore.xpb0_g)), but not through the channel's hierarchy, so the function bench's probes of PB_0's gate and the reset switch's gate voided every run on the extracted core. The function bench now probes channel nets only. PB_0's off instant comes from the tracking bench on the core alone and the clock-to-instant delay from the sampling-instant bench. The reset switch's oxide is taken in the on-resistance sweep, where the same cell carries its input over 0.35 to 0.85 V (`gate_oxide_v` 1.10, 0.99 and 1.21 V at typical, slow and fast, each within its supply).
+- **The noise bench held its closed switches barely on, and its readout railed.** At DC the boost charge does not exist, so the gates leaked down toward vdd and the tracking share at slow fell below kT/C (62.7 uV). In readout the 1 Tohm resistor from vout to sum and the 1 Tohm shunt on sum made a divider that railed the amplifier. Each closed switch now keeps the boost voltage that a 60 ns transient of the same corner leaves on its capacitor, held through a noiseless 10 kohm in the .noise runs only, and the summing node is set by a noiseless 30 Mohm. The tracking share then sits 0.3 to 0.5 % above kT/C of the hold node (its 500 fF and about 14.5 fF of wire and switches) at every corner, and the readout share rose to 154, 133 and 179 uV, so the sampled noise (178, 153 and 207 uV) misses the 150 uV stretch row at every corner.
+- **The pedestal bench read a frame in which the bias was still settling.** With the clock at 25 ns, frame 1's bins came 0.3 to 1.4 mV off those of frame 2, because 10 uA takes about half a microsecond to charge the mirror gates, and reading frame 2 cost 2.4 CPU-minutes a run. A 100 uA start-up pulse on iref still left 0.64 mV at fast. The clock now starts at 600 ns and frame 1 is read: its bins lie within 0.03 mV of frame 2's (typical, extracted core), about the spread between runs of different start times.
+- **The droop bench read its bin without hold during bias start-up.** Frames are now ordered hold 20 first, then hold 0, and each readout window is checked against the valid edge within a quarter cycle, because valid rises 1.25 ns after its clock edge.
+- **The first sampling-instant bench mixed the top plate's charge into the island's.** top - isl after both plates float still carries about 4 % of the top plate's movement, because the island also sees its parasitic capacitance, which read as 280 ps. The bench now takes the island charge as isl - g top, with g from the same two periods. vcm (100 ohm, 10 pF) had not settled to the tracking current when the ramp started 3 ns ahead, so the ramp now starts before the switch closes. At the default reltol one mismatch sample's instants moved by up to 3.5 ps with the ramp's slope, and the bench runs at reltol 1e-4.
+- **The core pedestal bench tracked bin 0 twice.** Its phase sources repeated every 8 cycles, so bin 0 tracked again before its hold was read. They are now single pulses over the second acquisition period, enough for a DC input.
 
 ## Open points
 
