@@ -12,12 +12,12 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 CONFIG := signoff/molar_bins.toml
 
-.PHONY: all build netlist sequencer layout picture check-tcl check-sequencer test signoff review crossed setup clean
+.PHONY: all build netlist sequencer layout extract picture check-tcl check-sequencer test signoff review crossed setup clean
 
 all: build
 	signoff sim $(CONFIG) function --corner typical
 
-build: netlist sequencer layout
+build: netlist sequencer layout extract
 
 # LEAF CELLS
 netlist: $(NETLISTS)
@@ -42,6 +42,26 @@ build/layout/%.gds: layout/%.tcl layout/switch_cell.tcl
 	rm -rf $@ build/layout/dev/$*
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1
 	@test -s $@ || { tail build/layout/$*.log; exit 1; }
+
+# EXTRACTION
+# signoff's own Magic extraction names the nets as the schematic does. It is
+# taken from a copy of the core's configuration without the extracted key,
+# which would otherwise hand back the merged netlist.
+extract: $(LAYOUTS:%=build/extracted_merged/%.spice)
+
+build/extract/magic.toml: signoff/sampler_core.toml
+	@mkdir -p $(@D)
+	{ echo 'kind = "analog"'; echo 'kit = "$(PDK)"'; sed -e '/^include/d' -e '/^extracted/d' $<; } > $@
+
+build/extract/%.spice: build/layout/%.gds build/extract/magic.toml $(NETLISTS) spice/sampler_core.spice
+	rm -f $@
+	signoff extract build/extract/magic.toml $* --to build/extract
+	@test -s $@
+
+.SECONDARY: $(LAYOUTS:%=build/extract/%.spice)
+
+build/extracted_merged/%.spice: build/extract/%.spice scripts/merge_fingers.tcl
+	tclsh scripts/merge_fingers.tcl $< $@
 
 picture: doc/sampler_core_layout.png doc/readout_mux_layout.png
 
