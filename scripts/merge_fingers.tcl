@@ -75,7 +75,7 @@ foreach line [split $text \n] {
         fail "a finger with m: $line"
     }
 
-    # fingers in parallel: same model, gate, bulk, length and other terms, either diffusion order
+    # parallel fingers, in either diffusion order
     set rest [dict remove $values w ad as pd ps ng m]
     set pair [lsort [list $drain $source]]
     set key [list $model $gate $bulk $pair [number [dict get $values l]] [lsort -stride 2 $rest]]
