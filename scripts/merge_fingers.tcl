@@ -115,8 +115,10 @@ if {[info exists cards]} {
 }
 lappend lines [lindex $head 0]
 
-# One instance with the total width and ng carries one mismatch draw sized for
-# the whole gate area. Copies made with m would share a draw sized for one finger.
+# One instance with the total width and ng, as the schematic writes it. Copies
+# made with m would share one threshold draw sized for a single finger. Note that
+# the kit draws l once per instance, so a merged device keeps the length mismatch
+# of one finger, as the schematic's device does.
 set n 0
 dict for {key group} [dict get $groups] {
     dict with group {
