@@ -11,6 +11,7 @@ STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 CONFIG := signoff/molar_bins.toml
+CORE_CONFIG := signoff/sampler_core.toml
 
 .PHONY: all build netlist sequencer layout extract picture check-tcl check-sequencer test signoff review crossed setup clean
 
@@ -101,11 +102,13 @@ check-sequencer: build/seq/sequencer_tb.vvp build/seq/sequencer_gates_tb.vvp
 	vvp -n build/seq/sequencer_gates_tb.vvp
 
 signoff: build
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 test: build
 	@mkdir -p build
 	$(MAKE) check-tcl check-sequencer
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -13,8 +13,10 @@ Rsource vin_source vin 100
 * The clock starts once the bias has settled after power-up, and frame 1 is read. With the clock
 * at 25 ns, frame 1's bins came 0.3 to 1.4 mV off those of frame 2, because 10 uA takes about half
 * a microsecond to charge the mirror gates.
+* The supplies ramp over 200 ns, because at slow one mismatch sample stopped with 'timestep too
+* small' 13 ns into the 20 ns ramp of the other benches.
 * Bin k is read in slot cycles 13 to 15, from frame cycle 29 + 16k.
-.param tclock=600n
+.param tclock=600n tramp=200n
 .csparam frame_start={tframe} tstop={tframe + 79*period + 1n}
 
 .control

@@ -54,13 +54,15 @@ Rows not met, and parts not built yet, are listed in `signoff/pending` with thei
 ## Use
 
 ```
-make          # builds every netlist, the sequencer and the bench schedules, then runs the whole channel at typical and prints four bins and a phase
-make test     # everything CI runs: the Tcl tests, the sequencer tests, and signoff run on signoff/molar_bins.toml
+make          # builds every netlist, the sequencer, the drawn blocks and their extraction, then runs the whole channel at typical and prints four bins and a phase
+make test     # everything CI runs: the Tcl tests, the sequencer tests, and signoff run on signoff/sampler_core.toml and signoff/molar_bins.toml
+make crossed  # block benches at crossed corners, outside CI
+make picture  # the layout pictures in doc/
 ```
 
 `signoff` is a required tool. It judges the project and builds nothing. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Also needed, from the machine image: ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog 13, Yosys with read_slang, tclsh with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages it uses and checks for the rest.
+Also needed, from the machine image: ngspice 45 with the kit's OSDI models, xschem, Magic, KLayout, Icarus Verilog 13, Yosys with read_slang, tclsh with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages it uses and checks for the rest.
 
 ## Ports
 
@@ -75,7 +77,7 @@ Also needed, from the machine image: ngspice 45 with the kit's OSDI models, xsch
 | clk | input | 160 MHz clock |
 | rst_n | input | asynchronous reset, active low |
 | run | input | frames run back to back while high; synchronous to clk |
-| hold[3:0] | input | extra input periods between the last sample and the first readout, latched at the frame start; synchronous to clk |
+| hold[4:0] | input | extra input periods (0 to 31) between the last sample and the first readout, latched at the frame start; synchronous to clk. A hold of 20 periods is the 1 us hold of the droop row |
 | vout | output | held bin, valid while `valid` is high |
 | bin[1:0] | output | bin on vout |
 | valid | output | vout settled |
@@ -119,9 +121,10 @@ Three whole `.ci/run` runs on clean clones took 32.7, 39.9 and 39.1 minutes of w
 | `xschem/` | leaf blocks: bias, ota, bootstrap_switch, readout_switch, readout_mux, phase_gen (with sample_gate and edge_gate) |
 | `spice/` | sampler_core, channel and molar_bins, hand-written above the leaf blocks |
 | `rtl/`, `tb/` | the sequencer and its frame test |
-| `benches/` | ngspice decks, their post script and the bench schedules |
+| `layout/` | Magic Tcl scripts of the drawn blocks (sampler_core, readout_mux) and their shared switch cell |
+| `benches/` | ngspice decks, their post script and the sequencer's d_cosim wrapper |
 | `tcl/molar/` | phase and pedestal arithmetic used by the post script |
-| `tests/` | tcltest cases of that arithmetic, with their input files in `tests/cases/` |
-| `scripts/` | Yosys script, gate netlist to SPICE, schedule generator |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | tcltest cases of that arithmetic, with their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `scripts/` | Yosys script, gate netlist to SPICE, finger merge of the extracted netlists, layout pictures, crossed corners |
+| `signoff/` | sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |

@@ -38,7 +38,8 @@ Each note is a failure met while building the channel and drawing its core, with
 - **Matched islands made the systematic pedestal worse.** Once the islands matched, the core's I mean went to -0.45 mV and its Q mean to -0.35 mV at typical, because the top-plate wiring (37 to 48 fF) sets how the sampling switch's charge divides between top plate and island (about +0.07 mV per fF of top plate and -0.08 mV per fF of island). A Metal4 trim plate on three of the output drops, sized from the extraction, brings the top plates within 0.3 fF of each other.
 - **The readout mux's estimated loads were low.** Drawn, sum carries 37 fF (estimate 20 fF), vout 72 fF (50 fF) and each rd line about 50 fF (10 fF). The reset margin and spread above hold with the drawn mux in the channel.
 - **Smaller slips.** A Metal5 shield wider than 30 um broke the slit rule and is split into strips. A shield link beside an island's via stack shorted the island to vss in LVS. The mux's lower vss line landed on the switches' output metal and shorted vss to sum and vout. TopMetal1 strips reached the array's dummy row (TM1.b). Each was moved.
-- **Magic's extraction split every finger into a device of its own.** The core's 128 devices became 256 and the channel's transistor benches cost 60 % more (the function bench at fast 206 CPU-seconds against 126 on the schematic). Merging the parallel fingers of the same netlist brought it to 121 s. The project now writes its own extraction of the drawn blocks, with each multi-finger device as one instance of the schematic's width and finger count and the drawn junction areas summed onto it. Copies with m would have shared one mismatch draw sized for one finger.
+- **Magic's extraction split every finger into a device of its own.** The core's 128 devices became 256 and the channel's transistor benches cost 60 % more (the function bench at fast 206 CPU-seconds against 126 on the schematic). Merging the parallel fingers of the same netlist brought it to 121 s. The project now writes its own extraction of the drawn blocks, with each multi-finger device as one instance of the schematic's width and finger count and the drawn junction areas summed onto it. Copies with m would have shared one mismatch draw sized for one finger. The function bench at fast then takes 137 CPU-seconds. Two kit rules make the merged netlist differ from the one with a device per finger. The kit divides the outer fringe capacitance by ng, so a merged 12 um switch has about 2 fF less gate overlap on each side, the driver delay is 7 ps shorter and the bins sit 12 mV lower at fast (common to every bin). The kit also draws the channel length once per instance, so a merged device keeps one finger's length mismatch, and the core's pedestal sigma is 2.6 to 3 times that of the per-finger netlist (I at typical 0.143 against 0.055 mV), close to the schematic's (0.109 mV). We sign off on the merged netlist, the pessimistic one and the kit's model of the drawn device.
+- **signoff extract returned the project's own netlist.** Once `extracted` is set on a cell, `signoff extract` copies that file instead of Magic's extraction. The Makefile takes Magic's extraction from a generated copy of the core's configuration without that key (build/extract/magic.toml), and declares the intermediate netlist secondary, because make had deleted it.
 
 ## Start-up and idle
 
@@ -71,6 +72,26 @@ Each note is a failure met while building the channel and drawing its core, with
 - **The droop bench read its bin without hold during bias start-up.** Frames are now ordered hold 20 first, then hold 0, and each readout window is checked against the valid edge within a quarter cycle, because valid rises 1.25 ns after its clock edge.
 - **The first sampling-instant bench mixed the top plate's charge into the island's.** top - isl after both plates float still carries about 4 % of the top plate's movement, because the island also sees its parasitic capacitance, which read as 280 ps. The bench now takes the island charge as isl - g top, with g from the same two periods. vcm (100 ohm, 10 pF) had not settled to the tracking current when the ramp started 3 ns ahead, so the ramp now starts before the switch closes. At the default reltol one mismatch sample's instants moved by up to 3.5 ps with the ramp's slope, and the bench runs at reltol 1e-4.
 - **The core pedestal bench tracked bin 0 twice.** Its phase sources repeated every 8 cycles, so bin 0 tracked again before its hold was read. They are now single pulses over the second acquisition period, enough for a DC input.
+
+## Crossed corners
+
+`make crossed` runs the block benches (loop, noise, ronsweep, tracking and edges) once at corners that cross the locked ones, outside CI, with the results in build/crossed/spec/table.md. Each crossing changes one thing against the nearest locked corner. sf is run at 1.08 V and -40 C, where a slow NMOS switch is weakest, and fs at 1.08 V and 85 C, where a fast NMOS leaks most and a slow PMOS is weakest. The run below was made with the compensated amplifier on the schematic core, before the core was drawn (580 CPU-seconds).
+
+| Crossing | loop flip / reset (deg) | noise track / kT/C / read / sampled (uV) | ronsweep max / min / island (ohm) | tracking tau / PB_0 delay (ps) | edges clk to phb0 / skew / clk to phi0 (ps) |
+|---|---|---|---|---|---|
+| ss, 1.08 V, 85 C | 83.5 / 79.3 | 94.4 / 93.6 / 169.5 / 194.0 | 128 / 105 / 875 | 316 / 88 | 69.8 / 0.06 / 575 |
+| ff, 1.08 V, 85 C | 76.1 / 69.1 | 103.8 / 103.1 / 174.7 / 203.2 | 100 / 86 / 656 | 204 / 64 | 53.4 / 0.00 / 380 |
+| ff, 1.32 V, -40 C | 69.8 / 61.8 | 82.9 / 83.2 / none | 60 / 53 / 376 | 159 / 49 | 41.4 / 0.00 / 257 |
+| ss MOS, fast passives | 70.6 / 62.8 | 83.5 / 83.2 / 137.0 / 160.4 | 126 / 98 / 888 | 234 / 89 | 71.6 / 0.00 / 567 |
+| ff MOS, slow passives | 83.9 / 78.7 | 93.9 / 93.6 / 176.1 / 199.6 | 71 / 64 / 443 | 228 / 49 | 41.5 / 0.00 / 277 |
+| sf, 1.08 V, -40 C | 74.0 / 67.8 | 79.5 / 79.1 / 133.7 / 155.6 | 118 / 93 / 821 | 260 / 75 | 67.0 / 0.00 / 464 |
+| fs, 1.08 V, 85 C | 79.8 / 74.3 | 98.7 / 98.0 / 170.3 / 196.9 | 105 / 89 / 691 | 243 / 78 | 56.8 / 0.00 / 469 |
+
+Every loop margin holds 55 degrees, every switch its on-resistance target, and no edge glitched. One case failed:
+
+- **The noise bench refuses its figure at ff, 1.32 V, -40 C.** The tracking share is 82.93 uV, 0.3 % below kT/C of the hold node (83.19 uV). The .noise integration stops at 100 GHz, which drops about that much of the tail where the tracking loop is fastest. Going higher picks up the MIM model's 55 mohm series resistance, whose noise rises without limit and would be counted as sampled noise. The case is on the pending list.
+
+The sampled-noise stretch row is missed at every crossing, as at the locked corners.
 
 ## Open points
 
