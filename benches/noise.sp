@@ -83,7 +83,6 @@ let drive_rst = 0
 let drive_out0 = 0
 let drive_isl0 = 0
 let temp_k = 0
-let hold_f = 0
 let node_f = 0
 let track_uv = 0
 let read_uv = 0
@@ -150,7 +149,6 @@ let const.drive_bs0 = v(xcore.xbs0.g) - v(vin)
 let const.drive_pb0 = v(xcore.xpb0.g) - v(vcm)
 let const.drive_rst = v(xmux.xrst.g) - v(vout)
 let const.temp_k = v(temp_c) + 273.15
-let const.hold_f = @c.xcore.xc0a.c1[capacitance] + @c.xcore.xc0b.c1[capacitance] + @c.xcore.xc0c.c1[capacitance] + @c.xcore.xc0d.c1[capacitance]
 noise v(top0,isl0) vsource dec 20 1k 100g
 let const.track_uv = 1e6*onoise_total
 
@@ -173,7 +171,6 @@ let const.read_uv = 1e6*onoise_total
 setplot const
 * The node's own capacitance sets kT/C; the wire and switch loads add about 3 % to the capacitor.
 let ktc_uv = 1e6*sqrt(1.380649e-23*temp_k/node_f)
-let ktc_capacitor_uv = 1e6*sqrt(1.380649e-23*temp_k/hold_f)
 let sampled_noise_uv = sqrt(track_uv^2 + read_uv^2)
 let drive_min = min(min(min(drive_bs0, drive_pb0), drive_rst), min(drive_out0, drive_isl0))
 if drive_min < 0.5*supply
@@ -191,7 +188,7 @@ end
 echo "noise figures are estimates from .noise"
 print boost_bs0 boost_pb0 boost_rst boost_out0 boost_isl0
 print drive_bs0 drive_pb0 drive_rst drive_out0 drive_isl0
-print hold_f node_f temp_k ktc_capacitor_uv
+print node_f temp_k
 if bad = 0
   print ktc_uv track_uv read_uv sampled_noise_uv
 end

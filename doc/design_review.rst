@@ -5,8 +5,10 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 cases through it and reported only faults they could show. All twelve findings were accepted and the
 plan was fixed. A second reading of the fixed plan gave three more cases (R1 to R3). The table names,
 for each, the run or test in this repository that covers it. Figures are on the schematic and come
-from ``signoff run signoff/molar_bins.toml`` (``make test``), in each bench's run log, or from
-``make review`` where the table says so. They are given for typical, slow and fast.
+from ``signoff run signoff/molar_bins.toml`` (``make test``) before the core was drawn, in each
+bench's run log, or from ``make review`` where the table says so. They are given for typical, slow
+and fast. Where a check has moved since, the cell says where it is now, and findings 13 to 22 below
+carry the figures on the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +54,7 @@ from ``signoff run signoff/molar_bins.toml`` (``make test``), in each bench's ru
        bench prints ``vcm_spread_uv``, v(vcm) at each t_k: 2.1 to 2.5 mV, which misses the 50 uV this
        check asks for. The spread is the tracking current C dvin/dt through the 100 ohm that drives
        vcm, a 50 ps delay common to every bin that the mean lag contains. With a DC input the
-       pedestal schedule gives 48 uV at typical. The ``pedestal`` bench prints both axes for every
+       first pedestal bench gave 48 uV at typical. The ``pedestal`` bench prints both axes for every
        sample; their means over 16 samples are in the README.
    * - 5
      - The unity-gain reset loop was not checked, and a reset residual carries into the next bin.
@@ -61,27 +63,29 @@ from ``signoff run signoff/molar_bins.toml`` (``make test``), in each bench's ru
      - ``loop`` bench: reset margin 55.8, 54.7 and 52.6 degrees. ``function`` bench:
        v(sum) - v(vcm) a quarter cycle before rst opens reads 3.9, 3.0 and 8.4 mV, mostly the
        amplifier's offset. Its spread over the four slots, the part that differs from bin to bin,
-       is 1.1, 0.5 and 4.0 mV, which misses the 0.3 mV this check asks for. The phase error at fast
-       is still 0.056 degree.
+       was 1.1, 0.5 and 4.0 mV, which missed the 0.3 mV this check asks for. Finding 13 repairs it.
    * - 6
      - After a phase step the top plates' memory biased the next frame.
      - serious
      - Acquisition spans two input periods and keeps the second sample.
      - ``phase`` bench: the first delay is run twice after a step, and ``step_repeat_deg`` (their
-       difference) is 0.0024, 0.0028 and 0.0027 degree.
+       difference) was 0.0024, 0.0028 and 0.0027 degree on the schematic. On the drawn core it is
+       0.031, 0.011 and 0.056 degree, so the check misses its 0.05 degree at fast (design notes).
    * - 7
      - A hold that was not a multiple of 8 cycles unlocked the frame from the modulation.
      - serious
      - Hold is counted in input periods and latched at the frame start.
-     - Frame test: holds 0 to 9 and 15, a hold changed in the middle of a frame and of a hold,
+     - Frame test: holds 0 to 9, 15, 20 and 31, a hold changed in the middle of a frame and of a hold,
        every sampling instant checked modulo 8; the same test on the gate netlist.
    * - 8
      - Flip-flops in the sampling edge path made the mean lag fail at slow.
      - serious
      - No flip-flop or latch between the clock pin and a sampling edge. Each phb line is one gate
        driven from the clock pin, and its enables arrive half a cycle early.
-     - ``function`` bench: clock pin to PB_0 off in 122, 176 and 96 ps at typical, slow and fast.
-       ``edges`` bench (``make review``): clock pin to phb0 in 52, 72 and 42 ps.
+     - ``function`` bench on the schematic: clock pin to PB_0 off in 122, 176 and 96 ps at
+       typical, slow and fast. ``edges`` bench (``make review``): clock pin to phb0 in 52, 72 and
+       42 ps. On the drawn core the ``instants`` bench gives each bin's instant from the clock pin,
+       and ``phase.mean_lag_deg`` at slow is 1.27 degrees.
    * - 9
      - The model carried no tracking lag.
      - serious
@@ -95,16 +99,17 @@ from ``signoff run signoff/molar_bins.toml`` (``make test``), in each bench's ru
    * - 11
      - The digital power was below what the kit's clock energy alone costs.
      - serious
-     - At most 16 flip-flops on the clock (the sequencer has 12), no flip-flop or latch in phase_gen,
+     - At most 16 flip-flops on the clock (the sequencer has 13), no flip-flop or latch in phase_gen,
        vdd_d split out.
-     - ``power`` bench: 0.392 mW at typical, 0.218 mW on vdd (reference included) and 0.173 mW on
-       vdd_d.
+     - ``power`` bench: 0.402 mW at typical, 0.220 mW on vdd (reference included) and 0.182 mW on
+       vdd_d, with the drawn core and mux.
    * - 12
      - The noise stretch row needs a Miller capacitor of at least 1 pF.
      - minor
-     - Cc is 1.02 pF.
-     - ``noise`` bench, an estimate from .noise: 106, 79 and 121 uV, with tracking shares of 90.8,
-       62.7 and 104.7 uV and readout shares of 55.5, 48.8 and 61.3 uV.
+     - Cc is 1.2 pF (1.02 pF in the first cut).
+     - ``noise`` bench, an estimate from .noise: 106, 79 and 121 uV at first, with switches barely
+       on. Finding 14 corrected the bench, and the figure is now 179.6, 154.8 and 207.6 uV, with
+       readout shares of 156.8, 135.9 and 181.8 uV, so the stretch row is missed.
    * - R1
      - Eight delays at multiples of 45 degrees cannot see a third-harmonic phase error, which peaks
        at 22.5 degrees from t_0.
@@ -122,8 +127,11 @@ from ``signoff run signoff/molar_bins.toml`` (``make test``), in each bench's ru
      - The reset switch's oxide saw about 1.67 V after a low bin, with its gate boosted from vcm.
      - serious
      - The reset switch is boosted from vout.
-     - ``function`` bench, ``rst_oxide_v``: the reset switch's gate against the lower of its two ends
-       over a frame, 1.08, 0.97 and 1.20 V at typical, slow and fast, each within its corner's VDD.
+     - ``function`` bench on the schematic, ``rst_oxide_v``: the reset switch's gate against the
+       lower of its two ends over a frame, 1.08, 0.97 and 1.20 V at typical, slow and fast, each
+       within its corner's VDD. That probe cannot reach into the extracted mux, so the check now
+       runs in ``ronsweep`` on the same cell over 0.35 to 0.85 V: ``gate_oxide_v`` 1.10, 0.99 and
+       1.21 V.
 
 Review of the first transistor channel
 --------------------------------------
@@ -132,8 +140,8 @@ The first whole channel, which met every transistor row on the schematic, was re
 netlists, benches and design notes, and the remaining work (the drawn core, the model, the logic and
 the CPU budget) was read once more after that. Ten more findings came back (13 to 22). The model's
 part of 18 and 19 belongs to the model and its agreement bench, which are on the pending list.
-Figures here are from ``signoff sim`` runs of single benches at the corners named, on the extracted
-core and mux unless a figure says schematic, and from the timed CI run recorded in the README.
+Figures here are from ``make test`` on commit d957ac6, which simulates the extracted core and mux,
+or from ``signoff sim`` runs of single benches where a figure says so.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +160,8 @@ core and mux unless a figure says schematic, and from the timed CI run recorded 
        nulling resistor is rsil, whose rise with temperature tracks 1/gm of the output device.
      - Locked row ``reset_phase_margin`` in CI: 71.8, 72.9 and 69.1 degrees (``loop``), with
        flip-around at 77.4, 77.7 and 75.8. Project row ``reset_spread`` in CI on
-       ``function.reset_spread_mv`` (at most 0.3 mV).
+       ``function.reset_spread_mv`` (at most 0.3 mV): 0.081, 0.032 and 0.068 mV. Planted fault
+       ``miller_cap_unit_cell`` (Cc drawn as one hold unit cell) is caught by the reset margin row.
    * - 14
      - The noise bench left the tracking switches barely on at slow, so the tracking share (62.7 uV)
        came out below kT/C.
@@ -161,31 +170,34 @@ core and mux unless a figure says schematic, and from the timed CI run recorded 
        runs. The summing node is set through a noiseless 30 Mohm, which also took the amplifier off
        its rail in readout.
      - ``noise`` in CI prints kT/C of the hold node beside the tracking share and withholds its
-       figure if the share is below it. Tracking shares 90.0, 75.9 and 103.2 uV against 89.7, 75.5
-       and 103.1 uV (schematic core). The stretch row is now missed (178, 153 and 207 uV), see the
-       design notes.
+       figure if the share is below it. On the extracted core and mux (``signoff sim ... noise`` on
+       the final commit) the tracking shares are 87.6, 74.1 and 100.2 uV against kT/C of 87.1, 73.5
+       and 99.8 uV. The stretch row is now missed (179.6, 154.8 and 207.6 uV), see the design
+       notes.
    * - 15
      - The pedestal bench ran a schedule of its own instead of the product's frame, and its I axis
        had a mean of 0.70 mV over 16 samples.
      - serious
      - The bench runs the sequencer's RTL through d_cosim with a DC input and reads one frame.
      - Locked rows ``pedestal_mismatch_i`` and ``_q`` in CI, 16 samples at each corner on the
-       extracted core and mux; the README gives the means of both axes.
+       extracted core and mux: sigma 0.119, 0.062 and 0.186 mV (I), 0.165, 0.062 and 0.168 mV (Q).
+       The means are 0.016, 0.008 and -0.041 mV (I) and -0.193, -0.092 and -0.387 mV (Q), so the Q
+       mean at fast misses the 0.35 mV this check asks for.
    * - 16
      - CI took about 190 CPU-minutes before the drawn core, the model and the faults, with ngspice
        forcing trtol to 1 wherever the XSPICE sequencer runs.
      - serious
      - ``set xtrtol=7`` in every deck with an XSPICE device. The drawn blocks are simulated from a
        netlist with merged fingers. The pedestal bench reads its first frame.
-     - Function at typical: 45.7k iterations and 12.7k timepoints, 145 CPU-seconds (5 minutes
-       before), phase error 0.704 against 0.70 degree. Phase at typical: 684 CPU-seconds (27 to 30
+     - Function at typical (schematic core): 45.7k iterations and 12.7k timepoints, 145
+       CPU-seconds (5 minutes before), phase error 0.704 against 0.70 degree. Phase at typical: 684 CPU-seconds (27 to 30
        minutes before). The README's CPU table from the timed CI run.
    * - 17
      - Bin values were not shown to be converged.
      - minor
      - Halved reltol on one run of each figure.
-     - Phase at typical with reltol 5e-4: max error 0.0476 against 0.0463 degree, mean lag 0.686
-       against 0.679. Pedestal (typical, seed 1): I moved 0.013 mV and Q 0.062 mV, and a further
+     - Phase at typical with reltol 5e-4 (schematic core): max error 0.0476 against 0.0463
+       degree, mean lag 0.686 against 0.679. Pedestal (typical, seed 1): I moved 0.013 mV and Q 0.062 mV, and a further
        halving moved them by 0.010 and 0.051 mV, so the bench's numerical spread is about 0.05 mV.
        Reset spread at fast: 0.0722 against 0.0721 mV.
    * - 18
@@ -197,25 +209,28 @@ core and mux unless a figure says schematic, and from the timed CI run recorded 
      - A circuit fault that must move a model figure cannot be caught by agreement.
      - serious
      - That fault is to be aimed at the systematic skew row, whose instants the model reads.
-     - The row ``systematic_skew`` on ``instants.systematic_skew_ps`` is in CI; the fault comes with
-       the model and is on the pending list.
+     - The row ``systematic_skew`` on ``instants.systematic_skew_ps`` is in CI (0.23, 0.33 and
+       0.23 ps); the fault comes with the model and is on the pending list.
    * - 20
      - The CPU budget did not close, because the pedestal, droop and power decks had no XSPICE
        device and gained nothing from trtol.
      - serious
      - The pedestal bench starts its clock once the bias has settled and reads frame 1, and only
        vout is saved. Faults aim at the loop bench (seconds) and LVS.
-     - Pedestal at typical: 24.6k iterations against 43.8k for frame 2. The README's CPU table.
+     - Pedestal at typical: 24.6k iterations against 43.8k for frame 2. The README's CPU table:
+       155 CPU-minutes and 21.8 minutes on 8 cores for the whole CI run, with pedestal runs of
+       77 s against the 60 s asked for and sampling-instant runs of 43 s against 12 s.
    * - 21
      - hold[3:0] could not make the 1 us hold of the droop row.
      - minor
      - hold is five bits. The droop bench runs the sequencer's frame with holds of 20 and 0.
      - Frame test (``make check-sequencer``): holds 0 to 9, 15, 20 and 31 and changes mid-hold, on
-       the RTL and on the gate netlist. Locked row ``droop`` in CI.
+       the RTL and on the gate netlist. Locked row ``droop`` in CI: 0.158 mV at fast.
    * - 22
      - The tracking bench read the bottom-plate switch's threshold through a device probe, which
        extraction renumbers.
      - minor
      - PB_0 counts as open once its gate is within 0.4 V of vcm, from node voltages only.
-     - ``tracking`` on the extracted core: tau 239.8 ps and PB_0 delay 81.7 ps at typical, 395.8
-       and 115.9 ps at slow, 183.5 and 60.8 ps at fast.
+     - ``tracking`` on the extracted core, before its fingers were merged: tau 239.8 ps and PB_0
+       delay 81.7 ps at typical, 395.8 and 115.9 ps at slow, 183.5 and 60.8 ps at fast; 234.5 and
+       74.4 ps at typical with the merged netlist that CI simulates.

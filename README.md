@@ -17,39 +17,48 @@ molar-bins is a four-phase bootstrapped sample-and-hold on IHP SG13G2 (sg13_lv d
 
 ## Results
 
-Every figure below is on the schematic (no block is drawn yet), with junction areas and estimated wire loads, for typical, slow and fast. The rows come from `signoff run signoff/molar_bins.toml` (`make test`, as CI runs it); the other figures from the same run's bench logs, or from `make review` where marked.
+sampler_core and readout_mux are drawn (layout/) and every bench simulates their extracted netlist, with each multi-finger device merged back into one instance of the schematic's width and finger count. bias, ota and phase_gen are simulated from their schematics with junction areas. signoff calls every channel row "met on the schematic" because those three blocks are not drawn. The figures come from `make test` on commit d957ac6 (2026-12-20, a clean clone with an empty HOME, `.ci/run`), read from its report, values and bench logs, unless a line names another run.
 
 | Row (limit) | typical | slow | fast | Bench |
 |---|---|---|---|---|
-| Main function: phase offset at one delay (at most 2.5 deg) | 0.70 | 0.71 | 0.62 | function |
-| Phase error at eight delays, mean removed (at most 0.5 deg) | 0.043 | 0.023 | 0.056 | phase |
-| Mean phase lag (at most 2.0 deg) | 0.68 | 0.72 | 0.63 | phase |
-| Pedestal mismatch I, sigma of 16 samples (at most 0.8 mV) | 0.19 | 0.07 | 0.11 | pedestal |
-| Pedestal mismatch Q, sigma of 16 samples (at most 0.8 mV) | 0.21 | 0.09 | 0.23 | pedestal |
-| Droop over 1 us at 85 C (at most 2 mV) | | | 0.72 | droop |
-| Phase margin, flip-around with 2 pF (at least 55 deg) | 66.8 | 69.4 | 63.7 | loop |
-| Power, sequencer included (at most 0.6 mW) | 0.392 | | | power |
-| Stretch: sampled noise, estimate from .noise (at most 150 uV) | 106 | 79 | 121 | noise |
+| Main function: phase offset at one delay (at most 2.5 deg) | 0.94 | 1.29 | 0.85 | function |
+| Phase error at eight delays, mean removed (at most 0.5 deg) | 0.049 | 0.043 | 0.078 | phase |
+| Mean phase lag (at most 2.0 deg) | 0.93 | 1.27 | 0.85 | phase |
+| Pedestal mismatch I, sigma of 16 samples (at most 0.8 mV) | 0.119 | 0.062 | 0.186 | pedestal |
+| Pedestal mismatch Q, sigma of 16 samples (at most 0.8 mV) | 0.165 | 0.062 | 0.168 | pedestal |
+| Drawn core alone, pedestal I, sigma of 16 samples (at most 0.8 mV) | 0.143 | 0.080 | 0.227 | core_pedestal |
+| Drawn core alone, pedestal Q, sigma of 16 samples (at most 0.8 mV) | 0.082 | 0.044 | 0.127 | core_pedestal |
+| Droop over 1 us at 85 C (at most 2 mV) | | | 0.158 | droop |
+| Phase margin, flip-around with 2 pF (at least 55 deg) | 77.4 | 77.7 | 75.8 | loop |
+| Phase margin, unity-gain reset with 2 pF (at least 55 deg) | 71.8 | 72.9 | 69.1 | loop |
+| Power, sequencer included (at most 0.6 mW) | 0.402 | | | power |
+| Reset residual spread over the four slots (project row, at most 0.3 mV) | 0.081 | 0.032 | 0.068 | function |
+| Systematic skew of the sampling instants (project row, at most 5 ps) | 0.23 | 0.33 | 0.23 | instants |
+| Random skew, sigma of 16 samples (project row, at most 2 ps) | 1.24 | **2.02, missed** | 1.14 | instants |
+| Stretch: sampled noise, estimate from .noise (at most 150 uV) | 179.6, missed | 154.8, missed | 207.6, missed | noise |
 
-The model's rows, the logic rows and the drawn core are not built yet. The noise figure at slow is low because the operating point there leaves the tracking switches barely on (see the design notes).
+The drawn core's rows come from `signoff run signoff/sampler_core.toml` in the same run, which also found both layouts clean in the kit's KLayout deck and matching in LVS (SIGNOFF PASS). The random skew at slow is on the pending list. The noise figures are from `signoff sim ... noise` on the final commit, because that bench could not run on the extracted core in the run above (it read the hold capacitance through a device probe, which extraction renames). They miss the stretch row at every corner since the bench holds its closed switches fully on (see the design notes). The model's rows and the logic rows are not built yet and are on the pending list.
 
 | Figure | typical | slow | fast | Bench |
 |---|---|---|---|---|
-| Pedestal axes I and Q, mean of the 16 samples (mV) | 0.70, 0.17 | 0.70, 0.17 | 0.57, 0.22 | pedestal |
-| Clock pin to PB_0 off (ps) | 122 | 176 | 96 | function |
-| v(sum) - v(vcm) before rst opens, worst slot and spread over slots (mV) | 3.9, 1.1 | 3.0, 0.5 | 8.4, 4.0 | function |
-| Reset switch, gate to the lower end (V) | 1.08 | 0.97 | 1.20 | function |
-| Two frames after a 45 degree step, difference (deg) | 0.0024 | 0.0028 | 0.0027 | phase |
-| v(vcm) spread over the four sampling instants (mV) | 2.3 | 2.5 | 2.1 | phase |
-| Reset loop phase margin, beta = 1 (deg) | 55.8 | 54.7 | 52.6 | loop |
-| Power on vdd (reference included) and on vdd_d (mW) | 0.218, 0.173 | | | power |
-| Noise, tracking and readout shares (uV) | 90.8, 55.5 | 62.7, 48.8 | 104.7, 61.3 | noise |
-| Tracking time constant of bin 0 (ps), `make review` | 213 | 312 | 171 | tracking |
-| Sampling switch, worst over 0.35 to 0.85 V (ohm), `make review` | 82 | 126 | 71 | ronsweep |
-| Island switch, worst over 0.35 to 0.70 V (ohm), `make review` | 529 | 888 | 443 | ronsweep |
-| Clock pin to phb0 falling, phase_gen alone (ps), `make review` | 52 | 72 | 42 | edges |
+| Pedestal axes I and Q, mean of the 16 samples (mV) | 0.016, -0.193 | 0.008, -0.092 | -0.041, -0.387 | pedestal |
+| Drawn core alone, I and Q, mean of the 16 samples (mV) | -0.136, -0.059 | -0.096, -0.045 | -0.235, -0.117 | core_pedestal |
+| Effective sampling instant of bin 0 from the clock edge (ps) | -135.6 | -185.0 | -124.3 | instants |
+| v(sum) - v(vcm) before rst opens, worst slot (mV) | 1.12 | 0.70 | 1.47 | function |
+| Two frames after a 45 degree step, difference (deg) | 0.031 | 0.011 | 0.056 | phase |
+| v(vcm) spread over the four sampling instants (mV) | 2.36 | 2.46 | 2.17 | phase |
+| Power on vdd (reference included) and on vdd_d (mW) | 0.220, 0.182 | | | power |
+| Tracking time constant of bin 0 and PB_0 off after phb0 (ps), `signoff sim ... tracking` | 234.5, 74.4 | | | tracking |
+| Area of sampler_core and readout_mux (um2) | 43227, 16416 | | | lvs |
+| Wiring capacitance of sampler_core and readout_mux (fF) | 1367, 996 | | | pex |
 
-Rows not met, and parts not built yet, are listed in `signoff/pending` with their reasons. CI prints that list.
+A negative instant means that a bin holds the input of that many picoseconds before its clock edge, which is the tracking lag less the edge delay. The phase error at one delay and the mean lag are that lag seen as phase (1 degree is 139 ps at 20 MHz).
+
+Two targets of the design review are missed and are written up in the design notes: the Q axis's mean at fast (-0.387 mV against 0.35 mV), and the frames after a phase step at fast (0.056 degree apart against 0.05).
+
+![sampler_core, drawn by layout/sampler_core.tcl](doc/sampler_core_layout.png)
+
+The core (119.6 by 361.4 um) holds the sixteen 125 fF unit capacitors in common centroid inside a ring of twenty dummies tied to vss, the four sampling switches in a row on the vin side and the four bottom-plate switches with their drivers on the vcm side, in bin order 0 1 3 2 so that opposite bins mirror each other. Islands run on TopMetal2 at equal length between vss lines. The readout mux (264.8 by 62.0 um) is drawn by layout/readout_mux.tcl from the same switch cell.
 
 ## Use
 
@@ -100,19 +109,21 @@ Here p = 0, 1 are the two acquisition periods and k = 0 to 3 the bins. With a ho
 
 ## CPU time
 
-Each simulation runs on one thread, and signoff runs eight at a time. The CPU time of one run, user time, from `signoff sim` on this machine:
+Each simulation runs on one thread, and signoff runs eight at a time. The table gives the time of each run in the `make test` run on commit d957ac6 on 8 cores, from its run folders (single-threaded runs, eight at once on eight cores, so wall time per run is CPU time).
 
-| Bench | Runs in CI | CPU per run |
-|---|---|---|
-| phase (5.1 us, ten frames) | 3 | 30 min |
-| power (0.6 us, sequencer as kit cells) | 1 | 12 min |
-| function (1.1 us, two frames) | 3 | 5 min |
-| droop (1.5 us) | 1 | 3.5 min |
-| pedestal (0.6 us) | 48 | 1.5 min |
-| edges | 3 | 50 s |
-| tracking, loop, ronsweep, noise | 3 each | under 10 s |
+| Bench | Runs in CI | Per run | In all |
+|---|---|---|---|
+| phase (5.1 us, ten frames) | 3 | 10.4 min | 31.1 min |
+| pedestal (frame 1 after a 600 ns start) | 48 | 77 s | 61.9 min |
+| instants | 51 | 43 s | 36.9 min |
+| power (0.6 us, sequencer as kit cells) | 1 | 8.5 min | 8.5 min |
+| function (1.1 us, two frames) | 3 | 2.3 min | 6.9 min |
+| core_pedestal | 48 | 5.6 s | 4.5 min |
+| droop (hold 20, then hold 0) | 1 | 3.4 min | 3.4 min |
+| noise | 3 | 47 s | 2.4 min |
+| loop, and the circuit fault on it | 6 | 2 s | 0.2 min |
 
-Three whole `.ci/run` runs on clean clones took 32.7, 39.9 and 39.1 minutes of wall time on 8 cores. The phase bench at its three corners takes most of that, because each of its runs is about 27 minutes long.
+The whole `.ci/run` took 155 CPU-minutes (user time of the run and its children) and 21.8 minutes of wall time on 8 cores. Two targets of the plan's budget are missed: a pedestal run takes 77 s against 60 s, because the frame alone is 87 clock cycles of the whole channel, and a sampling-instant run takes 43 s against 12 s, because it needs reltol 1e-4 (see the design notes).
 
 ## Layout of the repository
 

@@ -68,6 +68,8 @@ Each note is a failure met while building the channel and drawing its core, with
 
 - **Probes through the channel into a drawn block found no net.** signoff renames a probe of an extracted block one level below the deck (v(xcore.xpb0.g) becomes v(xcore.xpb0_g)), but not through the channel's hierarchy, so the function bench's probes of PB_0's gate and the reset switch's gate voided every run on the extracted core. The function bench now probes channel nets only. PB_0's off instant comes from the tracking bench on the core alone and the clock-to-instant delay from the sampling-instant bench. The reset switch's oxide is taken in the on-resistance sweep, where the same cell carries its input over 0.35 to 0.85 V (`gate_oxide_v` 1.10, 0.99 and 1.21 V at typical, slow and fast, each within its supply).
 - **The noise bench held its closed switches barely on, and its readout railed.** At DC the boost charge does not exist, so the gates leaked down toward vdd and the tracking share at slow fell below kT/C (62.7 uV). In readout the 1 Tohm resistor from vout to sum and the 1 Tohm shunt on sum made a divider that railed the amplifier. Each closed switch now keeps the boost voltage that a 60 ns transient of the same corner leaves on its capacitor, held through a noiseless 10 kohm in the .noise runs only, and the summing node is set by a noiseless 30 Mohm. The tracking share then sits 0.3 to 0.5 % above kT/C of the hold node (its 500 fF and about 14.5 fF of wire and switches) at every corner, and the readout share rose to 154, 133 and 179 uV, so the sampled noise (178, 153 and 207 uV) misses the 150 uV stretch row at every corner.
+- **The noise bench gave no value on the extracted core.** It read the hold capacitor's value through device probes (@c.xcore.xc0a.c1[capacitance]), which extraction renames, so every noise run of `make test` on commit d957ac6 stopped with "no such device". The bench now takes kT/C only from the hold node's capacitance, which it measures at 10 MHz with every switch open (546, 595 and 496 fF at typical, slow and fast on the extracted core).
+- **The supply ramp stopped one pedestal sample at slow.** Slow sample 3 stopped with 'timestep too small' 13 ns into the 20 ns supply ramp (and sample 6 once at 693 ns with the earlier deck). The pedestal bench ramps its supplies over 200 ns, which its 600 ns clock start allows. The sample then runs, and a copy of it with gmin at 1e-15 instead gives bins within 6 uV of it.
 - **The pedestal bench read a frame in which the bias was still settling.** With the clock at 25 ns, frame 1's bins came 0.3 to 1.4 mV off those of frame 2, because 10 uA takes about half a microsecond to charge the mirror gates, and reading frame 2 cost 2.4 CPU-minutes a run. A 100 uA start-up pulse on iref still left 0.64 mV at fast. The clock now starts at 600 ns and frame 1 is read: its bins lie within 0.03 mV of frame 2's (typical, extracted core), about the spread between runs of different start times.
 - **The droop bench read its bin without hold during bias start-up.** Frames are now ordered hold 20 first, then hold 0, and each readout window is checked against the valid edge within a quarter cycle, because valid rises 1.25 ns after its clock edge.
 - **The first sampling-instant bench mixed the top plate's charge into the island's.** top - isl after both plates float still carries about 4 % of the top plate's movement, because the island also sees its parasitic capacitance, which read as 280 ps. The bench now takes the island charge as isl - g top, with g from the same two periods. vcm (100 ohm, 10 pF) had not settled to the tracking current when the ramp started 3 ns ahead, so the ramp now starts before the switch closes. At the default reltol one mismatch sample's instants moved by up to 3.5 ps with the ramp's slope, and the bench runs at reltol 1e-4.
@@ -95,10 +97,14 @@ The sampled-noise stretch row is missed at every crossing, as at the locked corn
 
 ## Open points
 
-These miss a target of the plan or of the design review, though every specification row that runs is met (figures from `make test`).
+These miss a target of the plan or of the design review. Every locked row that runs is met except where the pending list says otherwise. Figures are from `make test` on commit d957ac6 unless a line names another run.
 
-- **Reset residual between slots.** v(sum) - v(vcm) just before rst opens varies by 1.1, 0.5 and 4.0 mV over the four slots at typical, slow and fast, against the 0.3 mV that the review asks for. The reset loop rings (55.8, 54.7 and 52.6 degrees of margin at beta = 1), and four cycles do not settle it fully at fast. The phase error at fast is 0.056 degree, so the carry into the next bin is small today, but it will count once the model carries it.
-- **v(vcm) at the sampling instants.** The four values spread by 2.1 to 2.5 mV with the sine input, against the review's 50 uV. The spread is the tracking current C dvin/dt through the bench's 100 ohm on vcm, a delay of about 50 ps common to every bin that the mean lag contains. With a DC input it is 48 uV at typical.
-- **Tracking time constant.** 213, 312 and 171 ps at typical, slow and fast with vcm at 0.60 V, against the plan's 150 and 200 ps. The clock-to-switch delay (122, 176 and 96 ps) cancels part of it, and the mean lag is 0.63 to 0.72 degree against 2.0.
+- **Random skew at slow.** The sigma of (t0 + t1 - t2 - t3)/2 over 16 samples is 2.02 ps against the project row's 2 ps (1.24 and 1.14 ps at typical and fast). It was 1.95 ps on the schematic core, and the merged netlist gives each multi-finger device one length draw. The drivers and switches on the sampling edge have not been resized, which needs the core redrawn. The row is on the pending list.
+- **Pedestal mean of the Q axis at fast.** Over 16 samples it is -0.387 mV against the 0.35 mV asked for (I -0.041 mV), while the nominal run at fast gives -0.18 mV (`signoff sim ... pedestal --corner fast --samples 0`) and the drawn core alone gives -0.117 mV. The part that the channel adds has not been traced yet. The sigma (0.168 mV) is far inside its 0.8 mV row.
+- **Frames after a phase step at fast.** The two frames at the first delay differ by 0.056 degree against the review's 0.05 (0.031 and 0.011 at typical and slow). On the schematic core it was 0.003 degree. The cause has not been traced. The extracted top plates carry about 70 fF of wiring and mux load, and the bench's numerical spread is of the same order.
+- **Sampled noise.** With every closed switch held on, the readout share is 157, 136 and 182 uV and the estimate 179.6, 154.8 and 207.6 uV against the 150 uV stretch row (`signoff sim ... noise` on the final commit). The readout share is the amplifier's noise over the flip-around bandwidth, so meeting it would need a slower readout loop or a quieter input pair.
+- **CPU of two benches.** A pedestal run takes 77 s against the plan's 60 s, because the frame alone is 87 clock cycles of the whole channel. A sampling-instant run takes 43 s against 12 s, because its instants need reltol 1e-4. The whole CI stays at 155 CPU-minutes against 200.
+- **v(vcm) at the sampling instants.** The four values spread by 2.2 to 2.5 mV with the sine input, against the review's 50 uV. The spread is the tracking current C dvin/dt through the bench's 100 ohm on vcm, a delay of about 50 ps common to every bin that the mean lag contains.
+- **Tracking time constant.** On the drawn core tau is 234.5 ps at typical (`signoff sim ... tracking`, merged netlist) and about 396 ps at slow (per-finger extraction), against the plan's 150 and 200 ps. The mean lag is 0.93, 1.27 and 0.85 degree against 2.0.
 - **Oxide on switching edges.** In the bootstrapped cell the worst transient is VDD + 84 mV across M3's gate and drain at fast, because the boost capacitor's bottom plate undershoots to -0.08 V at turn-off. Settled voltages stay within VDD.
-- **Start-up.** After power-up the amplifier needs about 100 ns at typical to come off the rail, so the first frame after rst_n is a warm-up in every bench. signoff notes that the operating point of the function, phase and pedestal benches converges only by ngspice's transient fallback, because the boost and hold nodes float at DC. These benches start from a supply ramp and measure only after a full warm-up frame or reset phase.
+- **Start-up.** After power-up the bias takes about half a microsecond to settle from the 10 uA reference, and the amplifier about 100 ns to come off the rail, so the first frame after rst_n is a warm-up in every bench but the pedestal bench, which starts its clock at 600 ns. signoff notes that the operating point of the whole-channel and sampling-instant benches converges only by ngspice's transient fallback, because the boost and hold nodes float at DC. These benches start from a supply ramp and measure only after a warm-up frame, a reset phase or a settled bias.
