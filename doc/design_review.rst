@@ -140,7 +140,7 @@ The first whole channel, which met every transistor row on the schematic, was re
 netlists, benches and design notes, and the remaining work (the drawn core, the model, the logic and
 the CPU budget) was read once more after that. Ten more findings came back (13 to 22). The model's
 part of 18 and 19 belongs to the model and its agreement bench, which are on the pending list.
-Figures here are from ``make test`` on commit d957ac6, which simulates the extracted core and mux,
+Figures here are from ``.ci/run`` on commit a8ddcd6, which simulates the extracted core and mux,
 or from ``signoff sim`` runs of single benches where a figure says so.
 
 .. list-table::
@@ -170,8 +170,8 @@ or from ``signoff sim`` runs of single benches where a figure says so.
        runs. The summing node is set through a noiseless 30 Mohm, which also took the amplifier off
        its rail in readout.
      - ``noise`` in CI prints kT/C of the hold node beside the tracking share and withholds its
-       figure if the share is below it. On the extracted core and mux (``signoff sim ... noise`` on
-       the final commit) the tracking shares are 87.6, 74.1 and 100.2 uV against kT/C of 87.1, 73.5
+       figure if the share is below it. On the extracted core and mux (``.ci/run`` on commit
+       a8ddcd6) the tracking shares are 87.6, 74.1 and 100.2 uV against kT/C of 87.1, 73.5
        and 99.8 uV. The stretch row is now missed (179.6, 154.8 and 207.6 uV), see the design
        notes.
    * - 15
@@ -218,8 +218,8 @@ or from ``signoff sim`` runs of single benches where a figure says so.
      - The pedestal bench starts its clock once the bias has settled and reads frame 1, and only
        vout is saved. Faults aim at the loop bench (seconds) and LVS.
      - Pedestal at typical: 24.6k iterations against 43.8k for frame 2. The README's CPU table:
-       155 CPU-minutes and 21.8 minutes on 8 cores for the whole CI run, with pedestal runs of
-       77 s against the 60 s asked for and sampling-instant runs of 43 s against 12 s.
+       177 CPU-minutes and 24.5 minutes on 8 cores for the whole CI run, with pedestal runs of
+       88 s against the 60 s asked for and sampling-instant runs of 54 s against 12 s.
    * - 21
      - hold[3:0] could not make the 1 us hold of the droop row.
      - minor

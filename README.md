@@ -17,7 +17,7 @@ molar-bins is a four-phase bootstrapped sample-and-hold on IHP SG13G2 (sg13_lv d
 
 ## Results
 
-sampler_core and readout_mux are drawn (layout/) and every bench simulates their extracted netlist, with each multi-finger device merged back into one instance of the schematic's width and finger count. bias, ota and phase_gen are simulated from their schematics with junction areas. signoff calls every channel row "met on the schematic" because those three blocks are not drawn. The figures come from `make test` on commit d957ac6 (2026-12-20, a clean clone with an empty HOME, `.ci/run`), read from its report, values and bench logs, unless a line names another run.
+sampler_core and readout_mux are drawn (layout/) and every bench simulates their extracted netlist, with each multi-finger device merged back into one instance of the schematic's width and finger count. bias, ota and phase_gen are simulated from their schematics with junction areas. signoff calls every channel row "met on the schematic" because those three blocks are not drawn. The figures come from `.ci/run` (`make test`) on commit a8ddcd6, in a clean clone with an empty HOME on 2026-12-20, read from its report, values and bench logs, unless a line names another run. An earlier run on commit d957ac6 gave the same values for every row.
 
 | Row (limit) | typical | slow | fast | Bench |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ sampler_core and readout_mux are drawn (layout/) and every bench simulates their
 | Random skew, sigma of 16 samples (project row, at most 2 ps) | 1.24 | **2.02, missed** | 1.14 | instants |
 | Stretch: sampled noise, estimate from .noise (at most 150 uV) | 179.6, missed | 154.8, missed | 207.6, missed | noise |
 
-The drawn core's rows come from `signoff run signoff/sampler_core.toml` in the same run, which also found both layouts clean in the kit's KLayout deck and matching in LVS (SIGNOFF PASS). The random skew at slow is on the pending list. The noise figures are from `signoff sim ... noise` on the final commit, because that bench could not run on the extracted core in the run above (it read the hold capacitance through a device probe, which extraction renames). They miss the stretch row at every corner since the bench holds its closed switches fully on (see the design notes). The model's rows and the logic rows are not built yet and are on the pending list.
+The drawn core's rows come from `signoff run signoff/sampler_core.toml` in the same run, which also found both layouts clean in the kit's KLayout deck and matching in LVS (SIGNOFF PASS). The random skew at slow is on the pending list. The noise figures miss the stretch row at every corner, since the bench now holds its closed switches fully on (see the design notes). The model's rows and the logic rows are not built yet and are on the pending list.
 
 | Figure | typical | slow | fast | Bench |
 |---|---|---|---|---|
@@ -109,21 +109,21 @@ Here p = 0, 1 are the two acquisition periods and k = 0 to 3 the bins. With a ho
 
 ## CPU time
 
-Each simulation runs on one thread, and signoff runs eight at a time. The table gives the time of each run in the `make test` run on commit d957ac6 on 8 cores, from its run folders (single-threaded runs, eight at once on eight cores, so wall time per run is CPU time).
+Each simulation runs on one thread, and signoff runs eight at a time. The table gives the time of each run in the `.ci/run` on commit a8ddcd6 on 8 cores, from its run folders (single-threaded runs, eight at once on eight cores, so wall time per run is CPU time).
 
 | Bench | Runs in CI | Per run | In all |
 |---|---|---|---|
-| phase (5.1 us, ten frames) | 3 | 10.4 min | 31.1 min |
-| pedestal (frame 1 after a 600 ns start) | 48 | 77 s | 61.9 min |
-| instants | 51 | 43 s | 36.9 min |
-| power (0.6 us, sequencer as kit cells) | 1 | 8.5 min | 8.5 min |
-| function (1.1 us, two frames) | 3 | 2.3 min | 6.9 min |
-| core_pedestal | 48 | 5.6 s | 4.5 min |
-| droop (hold 20, then hold 0) | 1 | 3.4 min | 3.4 min |
+| phase (5.1 us, ten frames) | 3 | 11.4 min | 34.2 min |
+| pedestal (frame 1 after a 600 ns start) | 48 | 88 s | 70.1 min |
+| instants | 51 | 54 s | 45.5 min |
+| power (0.6 us, sequencer as kit cells) | 1 | 9.7 min | 9.7 min |
+| function (1.1 us, two frames) | 3 | 2.2 min | 6.6 min |
+| core_pedestal | 48 | 6.9 s | 5.5 min |
+| droop (hold 20, then hold 0) | 1 | 3.9 min | 3.9 min |
 | noise | 3 | 47 s | 2.4 min |
 | loop, and the circuit fault on it | 6 | 2 s | 0.2 min |
 
-The whole `.ci/run` took 155 CPU-minutes (user time of the run and its children) and 21.8 minutes of wall time on 8 cores. Two targets of the plan's budget are missed: a pedestal run takes 77 s against 60 s, because the frame alone is 87 clock cycles of the whole channel, and a sampling-instant run takes 43 s against 12 s, because it needs reltol 1e-4 (see the design notes).
+That whole `.ci/run` took 177 CPU-minutes (user time of the run and its children) and 24.5 minutes of wall time on 8 cores. The same run on commit d957ac6, without the noise bench's three runs, took 155 CPU-minutes and 21.8 minutes, so run times vary by about a tenth between runs. Two targets of the plan's budget are missed: a pedestal run takes 77 to 88 s against 60 s, because the frame alone is 87 clock cycles of the whole channel, and a sampling-instant run takes 43 to 54 s against 12 s, because it needs reltol 1e-4 (see the design notes).
 
 ## Layout of the repository
 

@@ -97,13 +97,13 @@ The sampled-noise stretch row is missed at every crossing, as at the locked corn
 
 ## Open points
 
-These miss a target of the plan or of the design review. Every locked row that runs is met except where the pending list says otherwise. Figures are from `make test` on commit d957ac6 unless a line names another run.
+These miss a target of the plan or of the design review. Every locked row that runs is met except where the pending list says otherwise. Figures are from `.ci/run` on commit a8ddcd6 unless a line names another run.
 
 - **Random skew at slow.** The sigma of (t0 + t1 - t2 - t3)/2 over 16 samples is 2.02 ps against the project row's 2 ps (1.24 and 1.14 ps at typical and fast). It was 1.95 ps on the schematic core, and the merged netlist gives each multi-finger device one length draw. The drivers and switches on the sampling edge have not been resized, which needs the core redrawn. The row is on the pending list.
 - **Pedestal mean of the Q axis at fast.** Over 16 samples it is -0.387 mV against the 0.35 mV asked for (I -0.041 mV), while the nominal run at fast gives -0.18 mV (`signoff sim ... pedestal --corner fast --samples 0`) and the drawn core alone gives -0.117 mV. The part that the channel adds has not been traced yet. The sigma (0.168 mV) is far inside its 0.8 mV row.
 - **Frames after a phase step at fast.** The two frames at the first delay differ by 0.056 degree against the review's 0.05 (0.031 and 0.011 at typical and slow). On the schematic core it was 0.003 degree. The cause has not been traced. The extracted top plates carry about 70 fF of wiring and mux load, and the bench's numerical spread is of the same order.
-- **Sampled noise.** With every closed switch held on, the readout share is 157, 136 and 182 uV and the estimate 179.6, 154.8 and 207.6 uV against the 150 uV stretch row (`signoff sim ... noise` on the final commit). The readout share is the amplifier's noise over the flip-around bandwidth, so meeting it would need a slower readout loop or a quieter input pair.
-- **CPU of two benches.** A pedestal run takes 77 s against the plan's 60 s, because the frame alone is 87 clock cycles of the whole channel. A sampling-instant run takes 43 s against 12 s, because its instants need reltol 1e-4. The whole CI stays at 155 CPU-minutes against 200.
+- **Sampled noise.** With every closed switch held on, the readout share is 157, 136 and 182 uV and the estimate 179.6, 154.8 and 207.6 uV against the 150 uV stretch row (`.ci/run` on commit a8ddcd6). The readout share is the amplifier's noise over the flip-around bandwidth, so meeting it would need a slower readout loop or a quieter input pair.
+- **CPU of two benches.** A pedestal run takes 77 to 88 s against the plan's 60 s, because the frame alone is 87 clock cycles of the whole channel. A sampling-instant run takes 43 to 54 s against 12 s, because its instants need reltol 1e-4. The whole CI took 155 and 177 CPU-minutes in two runs, against 200.
 - **v(vcm) at the sampling instants.** The four values spread by 2.2 to 2.5 mV with the sine input, against the review's 50 uV. The spread is the tracking current C dvin/dt through the bench's 100 ohm on vcm, a delay of about 50 ps common to every bin that the mean lag contains.
 - **Tracking time constant.** On the drawn core tau is 234.5 ps at typical (`signoff sim ... tracking`, merged netlist) and about 396 ps at slow (per-finger extraction), against the plan's 150 and 200 ps. The mean lag is 0.93, 1.27 and 0.85 degree against 2.0.
 - **Oxide on switching edges.** In the bootstrapped cell the worst transient is VDD + 84 mV across M3's gate and drain at fast, because the boost capacitor's bottom plate undershoots to -0.08 V at turn-off. Settled voltages stay within VDD.
