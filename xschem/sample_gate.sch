@@ -191,8 +191,8 @@ C {lab_pin.sym} 520 -20 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 -50 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=M15
 l=0.13u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -204,8 +204,8 @@ C {lab_pin.sym} 520 100 0 1 {name=l67 sig_type=std_logic lab=vss}
 T {sampling edge straight from the clk pin} 590 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M16
 l=0.13u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -214,4 +214,4 @@ C {lab_pin.sym} 520 170 0 1 {name=l68 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 480 200 0 0 {name=l69 sig_type=std_logic lab=hin}
 C {lab_pin.sym} 520 230 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 200 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {clk to phb 52 ps tt, 72 ps ss into 30 fF} 590 190 0 0 0.2 0.2 {}
+T {8 um for the sampling edge mismatch at ss} 590 190 0 0 0.2 0.2 {}
