@@ -13,7 +13,7 @@ STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/ve
 CONFIG := signoff/molar_bins.toml
 CORE_CONFIG := signoff/sampler_core.toml
 
-.PHONY: all build netlist sequencer layout extract picture check-tcl check-sequencer test signoff review crossed setup clean
+.PHONY: all build netlist sequencer layout extract picture check-tcl check-sequencer check-model test signoff review crossed setup clean
 
 all: build
 	signoff sim $(CONFIG) function --corner typical
@@ -97,6 +97,11 @@ check-tcl:
 	tclsh tests/molar.test | tee build/tcltest.log
 	@grep -qE 'Failed\s+0$$' build/tcltest.log
 
+check-model:
+	@mkdir -p build
+	tclsh tests/model/model.test | tee build/modeltest.log
+	@grep -qE 'Failed\s+0$$' build/modeltest.log
+
 check-sequencer: build/seq/sequencer_tb.vvp build/seq/sequencer_gates_tb.vvp
 	vvp -n build/seq/sequencer_tb.vvp
 	vvp -n build/seq/sequencer_gates_tb.vvp
@@ -107,7 +112,7 @@ signoff: build
 
 test: build
 	@mkdir -p build
-	$(MAKE) check-tcl check-sequencer
+	$(MAKE) check-tcl check-sequencer check-model
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"

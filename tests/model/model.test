@@ -1,0 +1,63 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set work [file join $root build model_test]
+set pi [expr {acos(-1.0)}]
+
+# Runs the circle and returns its figures as a dict, or raises the runner's error
+proc circle {name args} {
+    global root work
+    set output [exec tclsh [file join $root model circle.tcl] [file join $root tests cases $name] \
+                    --work $work {*}$args 2>@1]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
+            dict set figures $figure $value
+        }
+    }
+    return $figures
+}
+
+# LAG
+test lag-1 {250 ps of tracking lag on every bin is a mean offset of +1.80 degrees} -body {
+    set figures [circle model_ideal_lag.txt]
+    list [expr {abs([dict get $figures mean_offset_deg] - 1.80) <= 0.01}] \
+         [expr {[dict get $figures max_error_deg] < 1e-4}]
+} -result {1 1}
+
+test lag-2 {one frame keeps the lag where the bench phase wraps} -body {
+    lmap degrees {179.5 -179.5 225} {
+        expr {abs([dict get [circle model_ideal_lag.txt --delay_deg $degrees] phase_offset_deg] - 1.80) <= 0.01}
+    }
+} -result {1 1 1}
+
+# NONLINEARITY
+test harmonic-1 {a third harmonic of 1 % is a phase ripple of 0.01 rad peak} -body {
+    set figures [circle model_third_harmonic.txt]
+    set ripple [expr {0.01 * 180.0 / $pi}]
+    list [expr {abs([dict get $figures max_error_deg] / $ripple - 1.0) <= 0.05}] \
+         [expr {abs([dict get $figures mean_offset_deg]) < 1e-4}]
+} -result {1 1}
+
+# BAD INPUT
+test parameters-1 {a missing parameter stops the run} -body {
+    circle model_missing.txt
+} -returnCodes error -match glob -result {*carry2_ratio is missing*}
+
+test parameters-2 {a garbled value stops the run} -body {
+    circle model_garbled.txt
+} -returnCodes error -match glob -result {*gain has no readable value*}
+
+test parameters-3 {a parameter file that does not exist stops the run} -body {
+    circle model_none.txt
+} -returnCodes error -match glob -result {*no parameter file*}
+
+# SIMULATORS
+test simulators-1 {Icarus and Verilator print the same figures with noise and mismatch} -body {
+    set icarus [circle model_mismatch.txt --simulator icarus]
+    set verilator [circle model_mismatch.txt --simulator verilator]
+    list [expr {$icarus eq $verilator}] [expr {[dict get $icarus p99_error_deg] > 0.05}]
+} -result {1 1}
+
+cleanupTests
