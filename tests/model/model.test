@@ -40,6 +40,22 @@ test harmonic-1 {a third harmonic of 1 % is a phase ripple of 0.01 rad peak} -bo
          [expr {abs([dict get $figures mean_offset_deg]) < 1e-4}]
 } -result {1 1}
 
+# PEDESTAL
+test pedestal-1 {0.8 mV on one bin is a ripple of 0.8 mV / 0.4 V rad peak, on bin 0 as on bin 2} -body {
+    set ripple [expr {0.8e-3 / 0.4 * 180.0 / $pi}]
+    lmap name {model_pedestal_bin0.txt model_pedestal_bin2.txt} {
+        expr {abs([dict get [circle $name] max_error_deg] / $ripple - 1.0) <= 0.02}
+    }
+} -result {1 1}
+
+test pedestal-2 {at 90 degrees a pedestal on bin 0 turns the phase back and one on bin 2 forward} -body {
+    set ripple [expr {0.8e-3 / 0.4 * 180.0 / $pi}]
+    lmap name {model_pedestal_bin0.txt model_pedestal_bin2.txt} sign {-1 1} {
+        set offset [dict get [circle $name --delay_deg 90] phase_offset_deg]
+        expr {abs($offset - $sign * $ripple) <= 0.02 * $ripple}
+    }
+} -result {1 1}
+
 # BAD INPUT
 test parameters-1 {a missing parameter stops the run} -body {
     circle model_missing.txt
