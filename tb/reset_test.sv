@@ -63,14 +63,14 @@ module reset_test;
   end
 
   // SCENARIO
-  // run and hold are driven from time zero and change on falling edges.
+  // run and hold are driven from time zero and change on falling edges. rst_n moves between edges.
   task automatic wait_cycles(input int n);
     repeat (n) @(negedge clk);
   endtask
 
   initial begin
     wait_cycles(3);
-    rst_n = 1'b1;
+    #(HALF_NS / 2) rst_n = 1'b1;
     wait_cycles(2 * (80 + 8 * 2));
     hold = 5'd31;
     wait_cycles(80 + 8 * 31);
@@ -81,9 +81,9 @@ module reset_test;
     // reset again in the middle of a frame
     run = 1'b1;
     wait_cycles(45);
-    rst_n = 1'b0;
+    #(HALF_NS / 2) rst_n = 1'b0;
     wait_cycles(2);
-    rst_n = 1'b1;
+    #(HALF_NS / 2) rst_n = 1'b1;
     wait_cycles(3 * 80);
     @(posedge clk);
     #(HALF_NS / 4);

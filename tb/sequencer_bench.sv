@@ -212,8 +212,9 @@ module sequencer_bench;
 
   initial begin
     if (!$test$plusargs("params=")) $fatal(1, "sequencer_bench: no +params=PATH given");
+    // rst_n moves between edges, so that no edge sees it change
     wait_cycles(3);
-    rst_n = 1'b1;
+    #(HALF_NS / 2) rst_n = 1'b1;
 
     // back-to-back frames with every hold
     run = 1'b1;
