@@ -84,7 +84,7 @@ module circle_tb;
   always @(posedge valid) begin
     #1;
     readings[bin] = vout;
-    got[bin]  = 1'b1;
+    got[bin]      = 1'b1;
     if (bin == 2'd3) finish_frame();
   end
 
