@@ -50,6 +50,7 @@ ctop top 0 20f
 
 .control
 set num_threads=1
+set wr_singlescale
 save vout sum fb i(vinj) i(vmeter_ota) i(vmeter_bias)
 
 * RESULTS
@@ -100,6 +101,14 @@ foreach level 0.4 0.6 0.8 0.6
   let loop_gain = (tv*current_return - 1)/(tv + current_return + 2)
   let loop_db = db(loop_gain)
   let loop_phase = 180/pi*cph(loop_gain)
+
+  * curves for the datasheet, flip-around at 0.6 V and reset
+  if index = 1
+    wrdata loop_flip.txt loop_db loop_phase
+  end
+  if index = 3
+    wrdata loop_reset.txt loop_db loop_phase
+  end
 
   let unity_hz = -1
   meas ac unity_hz when loop_db=0 fall=1
