@@ -13,7 +13,7 @@ STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/ve
 CONFIG := signoff/molar_bins.toml
 CORE_CONFIG := signoff/sampler_core.toml
 
-.PHONY: all build netlist sequencer layout extract picture check-tcl check-sequencer test signoff review crossed setup clean
+.PHONY: all build netlist sequencer layout extract picture plots flow check-tcl check-sequencer test signoff review crossed setup clean
 
 all: build
 	signoff sim $(CONFIG) function --corner typical
@@ -91,6 +91,19 @@ build/seq/sequencer_gates.v: rtl/sequencer.sv scripts/synth.ys
 
 build/seq/sequencer_gates.spice: build/seq/sequencer_gates.v scripts/gates_to_spice.tcl
 	tclsh scripts/gates_to_spice.tcl $< $(STDCELL_SPICE) $@
+
+# the kit's OpenROAD flow, in build/flow
+flow:
+	tclsh flow/run_flow.tcl
+
+# DATASHEET PLOTS
+# from a signoff run, named in each plot's title: make plots RUN_NAME="CI run on commit abc1234"
+RUN ?= build/signoff/molar_bins
+OUT ?= doc
+
+plots:
+	@test -n "$(RUN_NAME)" || { echo 'plots: give the run a name, RUN_NAME="..."'; exit 1; }
+	tclsh scripts/datasheet_plots.tcl $(RUN) "$(RUN_NAME)" $(OUT)
 
 # TESTS
 check-tcl:
