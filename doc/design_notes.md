@@ -54,6 +54,7 @@ Each note is a failure met while building the channel and drawing its core, with
 - **Three stages on the sampling path were too slow.** Clock inverter, AOI222 and driver gave 153 to 183 ps at typical, because the 100 ps pin edge costs about 45 ps in the first inverter and each loaded stage 40 to 50 ps. Each phb line is now one complex gate driven from the clock pin, with a 4 um NMOS pair on the sampling edge. The slower buffered clock serves only the other nine lines.
 - **The first AOI222 had a three-PMOS stack on the sampling edge.** Both networks are now three parallel branches of two devices, each clock device paired with its own enable, so the gate neither shorts nor floats while clk and clkb overlap.
 - **Slow legitimate edges counted as glitches.** With the measured switch loads, line edges take up to about 1.1 ns at slow. The edges bench now moves enables 1.0 ns after each clock edge and opens each check window 1.2 ns after the line's own edge. It also injects 200 ps glitches on two rd enables, which the gates mask.
+- **Random skew at slow missed its 2 ps.** The sigma of (t0 + t1 - t2 - t3)/2 over 16 samples was 2.02 ps at slow on the extracted core. The sample gate's two 4 um NMOS on the sampling edge were the smallest devices on that edge that belong to one bin alone, and they are not part of the drawn core. At 8 um (two fingers) the same 16 samples give 1.80 ps at slow (`signoff sim ... instants --corner slow`), and bin 0's instant moves from -185.0 to -198.9 ps at slow, so the mean lag grows by about 0.1 degree.
 
 ## Benches
 
@@ -74,6 +75,20 @@ Each note is a failure met while building the channel and drawing its core, with
 - **The droop bench read its bin without hold during bias start-up.** Frames are now ordered hold 20 first, then hold 0, and each readout window is checked against the valid edge within a quarter cycle, because valid rises 1.25 ns after its clock edge.
 - **The first sampling-instant bench mixed the top plate's charge into the island's.** top - isl after both plates float still carries about 4 % of the top plate's movement, because the island also sees its parasitic capacitance, which read as 280 ps. The bench now takes the island charge as isl - g top, with g from the same two periods. vcm (100 ohm, 10 pF) had not settled to the tracking current when the ramp started 3 ns ahead, so the ramp now starts before the switch closes. At the default reltol one mismatch sample's instants moved by up to 3.5 ps with the ramp's slope, and the bench runs at reltol 1e-4.
 - **The core pedestal bench tracked bin 0 twice.** Its phase sources repeated every 8 cycles, so bin 0 tracked again before its hold was read. They are now single pulses over the second acquisition period, enough for a DC input.
+
+## Model and logic benches
+
+- **Icarus read the model's generate label as a keyword.** `bins` is a coverage keyword in SystemVerilog and the label was renamed.
+- **Parameter names were cut off at the letter r in Icarus.** Icarus reads the escape `"\r"` in a string literal as the letter r. The model's line splitter compares byte codes 9, 10 and 13.
+- **Icarus and Verilator returned different counts from `$sscanf`** when nothing follows the number (1 against -1). Numbers in the parameter file are checked by a routine of the model's own, and a missing, repeated, unknown or unreadable name stops the run.
+- **Verilator counted one frame too many.** Verilator sees no falling edge of rst_n at time zero, so the sequencer ran from state 0 until the first clock edge and phb_0 pulsed once. The benches count events only while rst_n is high.
+- **Check counts differed by one between the simulators.** Releasing rst_n on a clock edge raced with the edge-triggered checks. rst_n now moves a quarter cycle after the edge.
+- **Noise differed between the simulators** when drawn with `$dist_normal`. The model has its own splitmix64 and Box-Muller generator, and draws a bin's noise when the bin is first read, so a zero-width glitch on a phb line cannot draw twice.
+
+## Flow
+
+- **The flow missed setup at slow by 0.06 ns from `run` to `rd_lo[0]`.** ABC's speed script shared next-state logic with the lo decode, so `run` reached `rd_lo[0]` through nine gates, on a path that must settle within half a cycle. repair_timing stopped at -0.19 ns after global routing, and a tighter clock for ABC changed nothing. With the flow's area script (ABC_AREA = 1) that path has 0.36 ns of slack. The path from `run` and `hold` to the lo enables remains and is timed, not excepted.
+- **OpenSTA's `worst_slack` returned seconds.** The first timing script printed 0.0000 ns for both slacks. It converts to ns now.
 
 ## Crossed corners
 
@@ -99,7 +114,6 @@ The sampled-noise stretch row is missed at every crossing, as at the locked corn
 
 These miss a target of the plan or of the design review. Every locked row that runs is met except where the pending list says otherwise. Figures are from `.ci/run` on commit a8ddcd6 unless a line names another run.
 
-- **Random skew at slow.** The sigma of (t0 + t1 - t2 - t3)/2 over 16 samples is 2.02 ps against the project row's 2 ps (1.24 and 1.14 ps at typical and fast). It was 1.95 ps on the schematic core, and the merged netlist gives each multi-finger device one length draw. The drivers and switches on the sampling edge have not been resized, which needs the core redrawn. The row is on the pending list.
 - **Pedestal mean of the Q axis at fast.** Over 16 samples it is -0.387 mV against the 0.35 mV asked for (I -0.041 mV), while the nominal run at fast gives -0.18 mV (`signoff sim ... pedestal --corner fast --samples 0`) and the drawn core alone gives -0.117 mV. The part that the channel adds has not been traced yet. The sigma (0.168 mV) is far inside its 0.8 mV row.
 - **Frames after a phase step at fast.** The two frames at the first delay differ by 0.056 degree against the review's 0.05 (0.031 and 0.011 at typical and slow). On the schematic core it was 0.003 degree. The cause has not been traced. The extracted top plates carry about 70 fF of wiring and mux load, and the bench's numerical spread is of the same order.
 - **Sampled noise.** With every closed switch held on, the readout share is 157, 136 and 182 uV and the estimate 179.6, 154.8 and 207.6 uV against the 150 uV stretch row (`.ci/run` on commit a8ddcd6). The readout share is the amplifier's noise over the flip-around bandwidth, so meeting it would need a slower readout loop or a quieter input pair.
