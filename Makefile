@@ -96,6 +96,8 @@ build/seq/sequencer_gates.spice: build/seq/sequencer_gates.v scripts/gates_to_sp
 check-tcl:
 	tclsh tests/molar.test | tee build/tcltest.log
 	@grep -qE 'Failed\s+0$$' build/tcltest.log
+	tclsh tests/blocks.test | tee build/blockstest.log
+	@grep -qE 'Failed\s+0$$' build/blockstest.log
 
 check-model:
 	@mkdir -p build

@@ -242,13 +242,14 @@ proc blocks::noise {} {
 # READOUT
 # The amplifier, bias and mux read the core's hold capacitors, charged by .ic to known values
 # (top plate vcm + x, island vcm, as a bin holds vin - vcm), in the product's slot timing. rst and
-# rd come from sources through 100 ohm with 100 ps edges. The run starts with rst open, for the
-# boost capacitor of the reset switch has no charge at the operating point, and closes it three
-# cycles before the frame as the idle refresh does. With a pre-read, the previous frame's last slot
-# reads bin 3 first, and the frame then follows 20 cycles of reset, as in back-to-back frames.
+# rd come from sources through 100 ohm with 100 ps edges. The run starts with rst open, because the
+# boost capacitor of the reset switch has no charge at the operating point, and closes it at the
+# frame start, so that slot 0 follows 20 cycles of reset as in back-to-back frames. With a pre-read,
+# the previous frame's last slot reads bin 3 first, and the run ends after slot 2.
 proc blocks::readout_deck {levels preread} {
     variable vcm
-    set lead [expr {$preread ? 19 : 3}]
+    set lead [expr {$preread ? 16 : 0}]
+    set slots [expr {$preread ? {0 1 2} : {0 1 2 3}}]
     set deck [format {
 .options method=gear
 .param period=6.25n edge=100p tstart=2n
@@ -274,7 +275,7 @@ Rin vin_source vin 100
     if {$preread} {
         append rst " {tc(-12)} {vdd} {tc(-12) + edge} 0 {tc(0)} 0 {tc(0) + edge} {vdd}"
     }
-    foreach k {0 1 2 3} {
+    foreach k $slots {
         set open [expr {20 + 16*$k}]
         set close [expr {32 + 16*$k}]
         append rst " {tc($open)} {vdd} {tc($open) + edge} 0 {tc($close)} 0 {tc($close) + edge} {vdd}"
@@ -287,7 +288,9 @@ Rin vin_source vin 100
         if {$preread && $k == 3} {
             append line " {tc(-11.5)} 0 {tc(-11.5) + edge} {vdd} {tc(-0.5)} {vdd} {tc(-0.5) + edge} 0"
         }
-        append line " {tc($on)} 0 {tc($on) + edge} {vdd} {tc($off)} {vdd} {tc($off) + edge} 0"
+        if {$k in $slots} {
+            append line " {tc($on)} 0 {tc($on) + edge} {vdd} {tc($off)} {vdd} {tc($off) + edge} 0"
+        }
         append deck "Vrd$k rd${k}_source 0 pwl($line)\nRrd$k rd${k}_source rd$k 100\n"
     }
 
@@ -308,29 +311,29 @@ Xmux vdd 0 top0 top1 top2 top3 isl0 isl1 isl2 isl3 sum vout vcm rd0 rd1 rd2 rd3 
     }
     append deck "$ic\n.ic v(sum)=$vcm v(vout)=$vcm\n"
 
-    append deck {
+    append deck [format {
 .control
 set num_threads=1
 set numdgt=10
 save v(vout)
-let tend = tframe + 81*period
+let tend = tframe + %s*period
 tran 0.5n $&tend
 
 * vout over two cycles before the end of each slot's valid window, as the function bench reads it
-foreach k 0 1 2 3
+foreach k %s
   let from = tframe + (29 + 16*$k)*period
   let to = from + 2*period
   let y$k = -1
   meas tran y$k avg v(vout) from=$&from to=$&to
 end
-}
+} [expr {$preread ? 63.5 : 79.5}] $slots]
     if {$preread} {
         append deck {let from = tframe - 3*period
 let to = from + 2*period
 let pre = -1
 meas tran pre avg v(vout) from=$&from to=$&to
 print pre > readout.values
-print y0 y1 y2 y3 >> readout.values
+print y0 y1 y2 >> readout.values
 }
     } else {
         append deck "print y0 y1 y2 y3 > readout.values\n"
@@ -391,39 +394,50 @@ proc blocks::least_squares {rows targets} {
 # with o_k the bin's offset through the mux, and slot 0 following the long reset (the pre-read's
 # output, or none). Levels are chosen so that every bin sees three or four values and consecutive
 # slots are not always opposite, which would tie the carry to the gain.
-proc blocks::readout {} {
-    variable vcm
-    set runs {
+namespace eval blocks {
+    variable readout_runs {
         {0.2 -0.2 0.1 -0.1} 0
         {-0.2 0.2 -0.1 0.1} 0
         {0.0 0.1 -0.2 0.2} 0
         {-0.1 0.0 0.2 0.2} 1
     }
-    set rows {}
-    set targets {}
+}
+
+proc blocks::readout {} {
+    variable readout_runs
+    set measured {}
     set index 0
-    foreach {levels preread} $runs {
+    foreach {levels preread} $readout_runs {
         set name readout[incr index]
         simulate $name "molar-bins model block run, readout of known held values" \
             [string map [list readout.values $name.values] [readout_deck $levels $preread]]
-        set values [values $name]
+        lappend measured [values $name]
+    }
+    return [readout_fit $readout_runs $measured]
+}
+
+# The fit of the readout runs, from each run's values pre (with a pre-read) and y0 to y3
+proc blocks::readout_fit {runs measured} {
+    variable vcm
+    set rows {}
+    set targets {}
+    foreach {levels preread} $runs values $measured {
         set previous 0.0
         if {$preread} {
             set previous [expr {[molar::value $values pre] - $vcm}]
         }
         foreach k {0 1 2 3} x $levels {
+            # the pre-read run ends before bin 3's own slot
+            if {$preread && $k == 3} break
             set deviation [expr {[molar::value $values y$k] - $vcm}]
-            # the pre-read has read bin 3 once already
-            if {!($preread && $k == 3)} {
-                set row [lrepeat 11 0.0]
-                lset row $k 1.0
-                lset row 4 $x
-                lset row 5 [expr {$x*$x}]
-                lset row 6 [expr {$x*$x*$x}]
-                lset row [expr {7 + $k}] $previous
-                lappend rows $row
-                lappend targets $deviation
-            }
+            set row [lrepeat 11 0.0]
+            lset row $k 1.0
+            lset row 4 $x
+            lset row 5 [expr {$x*$x}]
+            lset row 6 [expr {$x*$x*$x}]
+            lset row [expr {7 + $k}] $previous
+            lappend rows $row
+            lappend targets $deviation
             set previous $deviation
         }
     }
