@@ -389,17 +389,21 @@ proc blocks::least_squares {rows targets} {
     return $solution
 }
 
-# Four readouts. Each slot k gives
-#   y_k - vcm = o_k + G x + a2 x^2 + a3 x^3 + c_k (y_(k-1) - vcm)
-# with o_k the bin's offset through the mux, and slot 0 following the long reset (the pre-read's
-# output, or none). Levels are chosen so that every bin sees three or four values and consecutive
-# slots are not always opposite, which would tie the carry to the gain.
+# Five readouts. Each slot k gives
+#   y_k - vcm = o_k + G_k x + a2 x^2 + a3 x^3 + c_k (y_(k-1) - vcm)
+# with o_k and G_k the bin's offset and gain through the mux, and slot 0 following the long reset
+# (the pre-read's output, or none). The bins' gains differ by a few tenths of a percent, which
+# the model's one gain cannot hold, so each bin gets its own in the fit. Otherwise the cubic and
+# the offsets would take it up. Each bin sees +-0.1 and +-0.2, and no slot's level follows its
+# predecessor's, so that the carry stays apart from the gain. The last run holds every bin at
+# vcm and pre-reads bin 3 at 0.2.
 namespace eval blocks {
     variable readout_runs {
-        {0.2 -0.2 0.1 -0.1} 0
-        {-0.2 0.2 -0.1 0.1} 0
-        {0.0 0.1 -0.2 0.2} 0
-        {-0.1 0.0 0.2 0.2} 1
+        {0.2 -0.1 0.1 0.2} 0
+        {-0.2 0.2 0.2 -0.2} 0
+        {0.1 0.1 -0.2 0.1} 0
+        {-0.1 -0.2 -0.1 -0.1} 0
+        {0.0 0.0 0.0 0.2} 1
     }
 }
 
@@ -416,7 +420,8 @@ proc blocks::readout {} {
     return [readout_fit $readout_runs $measured]
 }
 
-# The fit of the readout runs, from each run's values pre (with a pre-read) and y0 to y3
+# The fit of the readout runs, from each run's values pre (with a pre-read) and y0 to y3. The
+# model's gain is the bins' mean gain.
 proc blocks::readout_fit {runs measured} {
     variable vcm
     set rows {}
@@ -430,19 +435,20 @@ proc blocks::readout_fit {runs measured} {
             # the pre-read run ends before bin 3's own slot
             if {$preread && $k == 3} break
             set deviation [expr {[molar::value $values y$k] - $vcm}]
-            set row [lrepeat 11 0.0]
+            set row [lrepeat 14 0.0]
             lset row $k 1.0
-            lset row 4 $x
-            lset row 5 [expr {$x*$x}]
-            lset row 6 [expr {$x*$x*$x}]
-            lset row [expr {7 + $k}] $previous
+            lset row [expr {4 + $k}] $x
+            lset row 8 [expr {$x*$x}]
+            lset row 9 [expr {$x*$x*$x}]
+            lset row [expr {10 + $k}] $previous
             lappend rows $row
             lappend targets $deviation
             set previous $deviation
         }
     }
     set fit [least_squares $rows $targets]
-    lassign $fit o0 o1 o2 o3 gain a2 a3 c0 c1 c2 c3
+    set gains [lrange $fit 4 7]
+    set gain [expr {([lindex $gains 0] + [lindex $gains 1] + [lindex $gains 2] + [lindex $gains 3])/4.0}]
 
     set worst 0.0
     foreach row $rows target $targets {
@@ -452,8 +458,9 @@ proc blocks::readout_fit {runs measured} {
         }
         set worst [expr {max($worst, abs($model - $target))}]
     }
-    return [dict create offsets [list $o0 $o1 $o2 $o3] gain $gain \
-        nl2 [expr {$a2/$gain}] nl3 [expr {$a3/$gain}] carry [list $c0 $c1 $c2 $c3] residual_v $worst]
+    return [dict create offsets [lrange $fit 0 3] gains $gains gain $gain \
+        nl2 [expr {[lindex $fit 8]/$gain}] nl3 [expr {[lindex $fit 9]/$gain}] \
+        carry [lrange $fit 10 13] residual_v $worst]
 }
 
 # HOLD
@@ -532,7 +539,8 @@ proc blocks::parameters {} {
         lappend lines [format "instant%d_ps %.6f" $k [molar::value $sampling instant${k}_ps]]
     }
     foreach k {0 1 2 3} {
-        set pedestal [expr {$gain*[molar::value $sampling pedestal${k}_v] + [lindex $offsets $k] - $offset}]
+        set pedestal [expr {[lindex [dict get $readout gains] $k]*[molar::value $sampling pedestal${k}_v] \
+            + [lindex $offsets $k] - $offset}]
         lappend lines [format "pedestal%d_mv %.6f" $k [expr {1e3*$pedestal}]]
     }
     lappend lines [format "gain %.8f" $gain] [format "offset_mv %.6f" [expr {1e3*$offset}]] \
@@ -543,7 +551,8 @@ proc blocks::parameters {} {
     lappend lines [format "droop_mv_per_us %.6f" [expr {1e3*$droop/1.0}]] \
         [format "noise_uv %.4f" [molar::value $noise sampled_noise_uv]] \
         "seed $seed" \
-        [format "# readout fit: worst residual %.4f mV" [expr {1e3*[dict get $readout residual_v]}]]
+        [format "# readout fit: worst residual %.4f mV" [expr {1e3*[dict get $readout residual_v]}]] \
+        "# bin gains [lmap value [dict get $readout gains] {format %.6f $value}]"
 
     set path [file join $dir channel.params]
     write_file $path "[join $lines \n]\n"

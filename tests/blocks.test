@@ -5,7 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches blocks.tcl]
 
 # Readout values that the fit's own form gives for the given parameters
-proc readout_values {offsets gain a2 a3 carry} {
+proc readout_values {offsets gains a2 a3 carry} {
     set measured {}
     foreach {levels preread} $blocks::readout_runs {
         set values [dict create]
@@ -15,7 +15,7 @@ proc readout_values {offsets gain a2 a3 carry} {
             dict set values pre [expr {$blocks::vcm + $previous}]
         }
         foreach k {0 1 2 3} x $levels {
-            set deviation [expr {[lindex $offsets $k] + $gain*$x + $a2*$x*$x + $a3*$x*$x*$x \
+            set deviation [expr {[lindex $offsets $k] + [lindex $gains $k]*$x + $a2*$x*$x + $a3*$x*$x*$x \
                 + [lindex $carry $k]*$previous}]
             dict set values y$k [expr {$blocks::vcm + $deviation}]
             set previous $deviation
@@ -33,24 +33,25 @@ customMatch near {apply {{expected actual} {
 }}}
 
 # READOUT FIT
-test fit-1 {the four readout runs fix every term of the readout form} -body {
+test fit-1 {the readout runs fix every term of the readout form} -body {
     set offsets {0.0071 0.0075 0.0069 0.0078}
+    set gains {0.985 0.982 0.986 0.979}
     set carry {0.0002 -0.004 0.003 0.0061}
-    set fit [blocks::readout_fit $blocks::readout_runs [readout_values $offsets 0.981 -0.0021 0.0135 $carry]]
-    concat [dict get $fit offsets] [dict get $fit gain] \
+    set fit [blocks::readout_fit $blocks::readout_runs [readout_values $offsets $gains -0.0021 0.0135 $carry]]
+    concat [dict get $fit offsets] [dict get $fit gains] [dict get $fit gain] \
         [expr {[dict get $fit nl2]*[dict get $fit gain]}] [expr {[dict get $fit nl3]*[dict get $fit gain]}] \
         [dict get $fit carry] [dict get $fit residual_v]
-} -match near -result {0.0071 0.0075 0.0069 0.0078 0.981 -0.0021 0.0135 0.0002 -0.004 0.003 0.0061 0}
+} -match near -result {0.0071 0.0075 0.0069 0.0078 0.985 0.982 0.986 0.979 0.983 -0.0021 0.0135 0.0002 -0.004 0.003 0.0061 0}
 
 test fit-2 {a missing slot value stops the fit} -body {
-    set measured [readout_values {0 0 0 0} 1 0 0 {0 0 0 0}]
+    set measured [readout_values {0 0 0 0} {1 1 1 1} 0 0 {0 0 0 0}]
     lset measured 1 [dict remove [lindex $measured 1] y2]
     blocks::readout_fit $blocks::readout_runs $measured
 } -returnCodes error -result {molar: y2 is missing}
 
 test fit-3 {levels that cannot tell the carry from the gain are refused} -body {
     set runs {{0.2 -0.2 0.2 -0.2} 0 {-0.2 0.2 -0.2 0.2} 0}
-    set measured [lrange [readout_values {0 0 0 0} 1 0 0 {0 0 0 0}] 0 1]
+    set measured [lrange [readout_values {0 0 0 0} {1 1 1 1} 0 0 {0 0 0 0}] 0 1]
     blocks::readout_fit $runs $measured
 } -returnCodes error -match glob -result {readout fit: the levels do not fix parameter *}
 
