@@ -1,14 +1,9 @@
-# Block runs that give the channel model its parameters, shared by the model and agreement benches.
-# Each run is an ngspice deck written into SIGNOFF_DIR that includes the corner's header and the
-# cells' netlist, so the sample's mismatch and the extracted blocks are in every run.
-
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require molar
 
 namespace eval blocks {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable vcm 0.6
-    variable period 6.25e-9
     variable cpu_s 0.0
     variable dir
     variable header
@@ -42,7 +37,7 @@ proc blocks::start {} {
     set text [read_file $netlist]
     if {[regexp {\mxbs0_ct\M} $text]} {
         set separator _
-    } elseif {[regexp -nocase {^\s*\.subckt\s+bootstrap_switch\M} $text] || [regexp -line -nocase {^\s*\.subckt\s+bootstrap_switch\s} $text]} {
+    } elseif {[regexp -line -nocase {^\s*\.subckt\s+bootstrap_switch\s} $text]} {
         set separator .
     } else {
         error "the netlist has neither an extracted core nor the bootstrap switch cell"
@@ -103,14 +98,13 @@ proc blocks::replace {text from to} {
 }
 
 # RUNNING A DECK
-# Writes NAME.sp, runs it and returns its log. A non-zero exit, an error line or a failed meas
-# fails the run, because a failed meas keeps an old value.
+# Writes NAME.sp into the run folder with the corner's header and the cells' netlist, so that the
+# sample's mismatch and the drawn blocks are in every run, runs it and returns its log. A non-zero
+# exit, an error line or a failed meas fails the run, because a failed meas keeps an old value.
 proc blocks::simulate {name title body} {
     variable dir
     variable header
     variable netlist
-    variable root
-    variable cpu_s
 
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
@@ -131,12 +125,18 @@ proc blocks::simulate {name title body} {
             error "$name: '[string trim $line]' in $log"
         }
     }
-    set cpu [string trim [lindex [split [read_file $timing] \n] end-1]]
+    add_cpu $timing
+    return $text
+}
+
+# User CPU time that /usr/bin/time wrote on its last line
+proc blocks::add_cpu {timing} {
+    variable cpu_s
+    set cpu [lindex [split [string trim [read_file $timing]] \n] end]
     if {![string is double -strict $cpu]} {
-        set cpu [string trim [read_file $timing]]
+        error "no CPU time in $timing"
     }
     set cpu_s [expr {$cpu_s + $cpu}]
-    return $text
 }
 
 # Values printed by a deck into NAME.values
@@ -148,16 +148,12 @@ proc blocks::values {name} {
 # Runs a command and adds its CPU time; returns its standard output
 proc blocks::run_timed {name args} {
     variable dir
-    variable cpu_s
     set timing [file join $dir $name.cpu]
     set log [file join $dir $name.log]
     if {[catch {exec /usr/bin/time -f %U -o $timing {*}$args 2>$log} output]} {
         error "$name failed: $output (see $log)"
     }
-    set cpu [lindex [split [string trim [read_file $timing]] \n] end]
-    if {[string is double -strict $cpu]} {
-        set cpu_s [expr {$cpu_s + $cpu}]
-    }
+    add_cpu $timing
     return $output
 }
 
@@ -229,7 +225,7 @@ end
 
 # NOISE
 # The noise bench's estimate. Its boost transients only charge the boost capacitors of the closed
-# switches, so they run with a 100 ps step instead of 10 ps, which keeps the figure within 0.1 %.
+# switches, so they run with a 100 ps step instead of 10 ps, which moves the estimate by 0.002 %.
 proc blocks::noise {} {
     set body "[bench_circuit noise.sp]\n[bench_control noise.sp]"
     set body [replace $body "tran 10p 60n" "tran 100p 60n"]
@@ -548,7 +544,7 @@ proc blocks::parameters {} {
     foreach k {0 1 2 3} {
         lappend lines [format "carry%d_ratio %.8f" $k [lindex [dict get $readout carry] $k]]
     }
-    lappend lines [format "droop_mv_per_us %.6f" [expr {1e3*$droop/1.0}]] \
+    lappend lines [format "droop_mv_per_us %.6f" [expr {1e3*$droop}]] \
         [format "noise_uv %.4f" [molar::value $noise sampled_noise_uv]] \
         "seed $seed" \
         [format "# readout fit: worst residual %.4f mV" [expr {1e3*[dict get $readout residual_v]}]] \
