@@ -109,6 +109,8 @@ plots:
 check-tcl:
 	tclsh tests/molar.test | tee build/tcltest.log
 	@grep -qE 'Failed\s+0$$' build/tcltest.log
+	tclsh tests/blocks.test | tee build/blockstest.log
+	@grep -qE 'Failed\s+0$$' build/blockstest.log
 
 check-model:
 	@mkdir -p build
