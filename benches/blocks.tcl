@@ -224,11 +224,9 @@ end
 }
 
 # NOISE
-# The noise bench's estimate. Its boost transients only charge the boost capacitors of the closed
-# switches, so they run with a 100 ps step instead of 10 ps, which moves the estimate by 0.002 %.
+# The noise bench's estimate
 proc blocks::noise {} {
     set body "[bench_circuit noise.sp]\n[bench_control noise.sp]"
-    set body [replace $body "tran 10p 60n" "tran 100p 60n"]
     set body [replace $body "print ktc_uv track_uv read_uv sampled_noise_uv" \
         "print ktc_uv track_uv read_uv sampled_noise_uv\n  print sampled_noise_uv > noise.values"]
     simulate noise "molar-bins model block run, sampled noise estimate from .noise" [inner_names $body]

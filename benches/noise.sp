@@ -93,7 +93,10 @@ alterparam held=0
 alterparam on_track=1
 alterparam on_read=0
 reset
-tran 10p 60n
+* The boost transients only charge the closed switches' boost capacitors. A 100 ps step moves the
+* estimate by less than 0.1 uV from a 10 ps one at every corner, and the run falls from about 60
+* to 15 CPU-seconds.
+tran 100p 60n
 let boost = v(xcore.xbs0.ct) - v(xcore.xbs0.cb)
 meas tran boost_bs0 find boost at=59n
 let boost = v(xcore.xpb0.ct) - v(xcore.xpb0.cb)
@@ -108,7 +111,7 @@ let const.boost_rst = boost_rst
 alterparam on_track=0
 alterparam on_read=1
 reset
-tran 10p 60n
+tran 100p 60n
 let boost = v(xmux.xout0.ct) - v(xmux.xout0.cb)
 meas tran boost_out0 find boost at=59n
 let boost = v(xmux.xisl0.ct) - v(xmux.xisl0.cb)
