@@ -127,20 +127,27 @@ foreach corner [corners_of $rows phase_error] {
     set mean [figure $printed mean_offset_deg $folder]
     set data ""
     for {set frame 1} {$frame <= int([molar::value $bench frames])} {incr frame} {
-        set delay [expr {[molar::value $bench frame${frame}_delay] * 1e9}]
+        # bench phase 90 + 360 f (tau - t_0), wrapped into 0 to 360 degrees
+        set frequency [molar::value $bench frequency]
+        set delay [molar::value $bench frame${frame}_delay]
+        set edge [molar::value $bench frame${frame}_t0]
+        set phase [expr {fmod(fmod(90.0 + 360.0 * $frequency * ($delay - $edge), 360.0) + 360.0, 360.0)}]
         set error [expr {[figure $printed offset_frame${frame}_deg $folder] - $mean}]
-        append data [format "%.4f %.6f\n" $delay $error]
+        append data [format "%.4f %.6f\n" $phase $error]
     }
     if {$data eq ""} { fail "$folder has no frames" }
     write_file [file join $work phase_$corner.dat] $data
     lappend plots "\"[file join $work phase_$corner.dat]\" using 1:2 with linespoints lw 2 pt 7 lc rgb \"[colour $corner]\" title \"$corner, mean offset [format %.2f $mean] deg\""
 }
 gnuplot phase_error "
-set title \"Phase error against input delay\\n{/*0.8 $caption}\"
-set xlabel \"source delay (ns)\"
+set title \"Phase error against bench phase\\n{/*0.8 $caption}\"
+set xlabel \"bench phase (deg)\"
+set xrange \[0:360\]
+set xtics 45
 set ylabel \"offset from the corner's mean (deg)\"
 set grid
-set key top right
+set key bottom left font \",9\"
+set offsets 0, 0, graph 0.35, graph 0.1
 plot [join $plots {, }]
 "
 
@@ -175,6 +182,7 @@ dict for {corner values} $sigmas {
 gnuplot pedestal_histogram "
 set title \"Pedestal mismatch over [llength $values_i] samples of each axis\\n{/*0.8 $caption}\"
 set label 1 \"sigma (mV): [join $notes {, }]\" at graph 0.02, graph 0.94 font \",8\"
+set key top left at graph 0.02, graph 0.88 font \",9\"
 set ytics [expr {[llength $values_i] > 20 ? 2 : 1}]
 set xlabel \"mismatch (mV)\"
 set ylabel \"samples\"
@@ -213,7 +221,7 @@ set grid
 set xrange \[10:2e9\]
 set lmargin 10
 set ylabel \"gain (dB)\"
-set key top right font \",8\"
+set key at graph 0.02, graph 0.8 left top Left reverse samplen 2 font \",7\"
 unset xlabel
 plot [join $gain_plots {, }]
 set ylabel \"phase (deg)\"
