@@ -90,7 +90,9 @@ carry the figures on the drawn core.
      - The model carried no tracking lag.
      - serious
      - The model's block runs measure one effective sampling instant per bin.
-     - Not built yet: the model and its agreement row are on the pending list.
+     - Locked row ``model_agreement`` in CI: 0.003, 0.014 and 0.051 degree at typical,
+       slow and fast (``.ci/run`` on commit 659d9a1). The model test with every instant at -250 ps
+       reports 1.800000 degree (``make check-model``).
    * - 10
      - The CPU table left out fault reruns and priced the whole channel low.
      - serious
@@ -114,9 +116,10 @@ carry the figures on the drawn core.
      - Eight delays at multiples of 45 degrees cannot see a third-harmonic phase error, which peaks
        at 22.5 degrees from t_0.
      - serious
-     - The eight delays start at 22.5 degrees. The model's nonlinearity is to be taken from a block
-       run at each corner.
-     - ``phase`` bench (delays 22.5 + 45 k); the model part is on the pending list.
+     - The eight delays start at 22.5 degrees. The model's nonlinearity is fitted from readout block
+       runs at each corner and sample.
+     - ``phase`` bench (delays 22.5 + 45 k). The model test with a third harmonic of 0.01 reports a
+       ripple of 0.5728 degree against 0.5730 (``make check-model``).
    * - R2
      - Restarting ``run`` shifted the measured phase by a multiple of 45 degrees.
      - serious
@@ -138,10 +141,10 @@ Review of the first transistor channel
 
 The first whole channel, which met every transistor row on the schematic, was read again with its
 netlists, benches and design notes, and the remaining work (the drawn core, the model, the logic and
-the CPU budget) was read once more after that. Ten more findings came back (13 to 22). The model's
-part of 18 and 19 belongs to the model and its agreement bench, which are on the pending list.
+the CPU budget) was read once more after that. Ten more findings came back (13 to 22).
 Figures here are from ``.ci/run`` on commit a8ddcd6, which simulates the extracted core and mux,
-or from ``signoff sim`` runs of single benches where a figure says so.
+or from ``signoff sim`` runs of single benches where a figure says so, except where a line names
+the later run on commit 659d9a1.
 
 .. list-table::
    :header-rows: 1
@@ -203,23 +206,30 @@ or from ``signoff sim`` runs of single benches where a figure says so.
    * - 18
      - The reset residual carries each bin into the next, and the model has no term for it.
      - serious
-     - The reset loop settles (finding 13). The model's carry term is part of the model.
-     - ``reset_spread`` row in CI; the model's carry is on the pending list with the model.
+     - The reset loop settles (finding 13). The model has a carry term per slot, fitted from
+       readout block runs that read bins of different value in succession.
+     - ``reset_spread`` row in CI. On commit 659d9a1 the carries at fast are -2.7e-4, -4.3e-4,
+       11.5e-4 and 14.7e-4 of the previous slot, and the locked ``model_agreement`` row at 22.5
+       degrees reads 0.003, 0.014 and 0.051 degree.
    * - 19
      - A circuit fault that must move a model figure cannot be caught by agreement.
      - serious
-     - That fault is to be aimed at the systematic skew row, whose instants the model reads.
-     - The row ``systematic_skew`` on ``instants.systematic_skew_ps`` is in CI (0.23, 0.33 and
-       0.23 ps); the fault comes with the model and is on the pending list.
+     - That fault is aimed at the systematic skew row, whose instants the model reads.
+     - Planted fault ``phb2_edge_gate`` (bin 2's bottom-plate line drawn with the tracking lines'
+       edge gate) is caught by the ``systematic_skew`` row in CI on commit 659d9a1.
+       On a patched copy (``signoff sim ... instants model --corner typical --samples 0``) bin
+       2's instant moves from -146 to +188 ps, the skew reads 334.8 ps, and the model's p99 at
+       typical rises from 0.109 to 0.670 degree.
    * - 20
      - The CPU budget did not close, because the pedestal, droop and power decks had no XSPICE
        device and gained nothing from trtol.
      - serious
      - The pedestal bench starts its clock once the bias has settled and reads frame 1, and only
        vout is saved. Faults aim at the loop bench (seconds) and LVS.
-     - Pedestal at typical: 24.6k iterations against 43.8k for frame 2. The README's CPU table:
-       177 CPU-minutes and 24.5 minutes on 8 cores for the whole CI run, with pedestal runs of
-       88 s against the 60 s asked for and sampling-instant runs of 54 s against 12 s.
+     - Pedestal at typical: 24.6k iterations against 43.8k for frame 2. The README's CPU table,
+       from ``.ci/run`` on commit 659d9a1 with the model, agreement, logic and flow benches:
+       220 CPU-minutes and 30.1 minutes on 8 cores, with pedestal runs of 83 s against the 60 s
+       asked for and sampling-instant runs of 49 s against 12 s.
    * - 21
      - hold[3:0] could not make the 1 us hold of the droop row.
      - minor

@@ -17,44 +17,20 @@ molar-bins is a four-phase bootstrapped sample-and-hold on IHP SG13G2 (sg13_lv d
 
 ## Results
 
-sampler_core and readout_mux are drawn (layout/) and every bench simulates their extracted netlist, with each multi-finger device merged back into one instance of the schematic's width and finger count. bias, ota and phase_gen are simulated from their schematics with junction areas. signoff calls every channel row "met on the schematic" because those three blocks are not drawn. The figures come from `.ci/run` (`make test`) on commit a8ddcd6, in a clean clone with an empty HOME on 2026-12-20, read from its report, values and bench logs, unless a line names another run. An earlier run on commit d957ac6 gave the same values for every row.
+Every row of the specification is met at every corner, except the sampled-noise stretch row, which gates nothing. `signoff run signoff/sampler_core.toml` and `signoff run signoff/molar_bins.toml` both end SIGNOFF PASS in `.ci/run` on commit 659d9a1, and all four planted faults are caught. [doc/datasheet.md](doc/datasheet.md) holds the table of every row at each corner with its view, the error budget and the main curves, all from that run.
 
-| Row (limit) | typical | slow | fast | Bench |
-|---|---|---|---|---|
-| Main function: phase offset at one delay (at most 2.5 deg) | 0.94 | 1.29 | 0.85 | function |
-| Phase error at eight delays, mean removed (at most 0.5 deg) | 0.049 | 0.043 | 0.078 | phase |
-| Mean phase lag (at most 2.0 deg) | 0.93 | 1.27 | 0.85 | phase |
-| Pedestal mismatch I, sigma of 16 samples (at most 0.8 mV) | 0.119 | 0.062 | 0.186 | pedestal |
-| Pedestal mismatch Q, sigma of 16 samples (at most 0.8 mV) | 0.165 | 0.062 | 0.168 | pedestal |
-| Drawn core alone, pedestal I, sigma of 16 samples (at most 0.8 mV) | 0.143 | 0.080 | 0.227 | core_pedestal |
-| Drawn core alone, pedestal Q, sigma of 16 samples (at most 0.8 mV) | 0.082 | 0.044 | 0.127 | core_pedestal |
-| Droop over 1 us at 85 C (at most 2 mV) | | | 0.158 | droop |
-| Phase margin, flip-around with 2 pF (at least 55 deg) | 77.4 | 77.7 | 75.8 | loop |
-| Phase margin, unity-gain reset with 2 pF (at least 55 deg) | 71.8 | 72.9 | 69.1 | loop |
-| Power, sequencer included (at most 0.6 mW) | 0.402 | | | power |
-| Reset residual spread over the four slots (project row, at most 0.3 mV) | 0.081 | 0.032 | 0.068 | function |
-| Systematic skew of the sampling instants (project row, at most 5 ps) | 0.23 | 0.33 | 0.23 | instants |
-| Random skew, sigma of 16 samples (project row, at most 2 ps) | 1.24 | **2.02, missed** | 1.14 | instants |
-| Stretch: sampled noise, estimate from .noise (at most 150 uV) | 179.6, missed | 154.8, missed | 207.6, missed | noise |
+sampler_core and readout_mux are drawn (layout/) and every bench simulates their extracted netlist, with each multi-finger device merged back into one instance of the schematic's width and finger count. bias, ota and phase_gen are simulated from their schematics with junction areas. signoff calls every channel row "met on the schematic" because those three blocks are not drawn.
 
-The drawn core's rows come from `signoff run signoff/sampler_core.toml` in the same run, which also found both layouts clean in the kit's KLayout deck and matching in LVS (SIGNOFF PASS). The random skew at slow is on the pending list. The noise figures miss the stretch row at every corner, since the bench now holds its closed switches fully on (see the design notes). The model's rows and the logic rows are not built yet and are on the pending list.
+| Row (limit) | typical | slow | fast |
+|---|---|---|---|
+| Phase error at eight delays, mean removed (at most 0.5 deg) | 0.048 | 0.042 | 0.086 |
+| Mean phase lag (at most 2.0 deg) | 1.010 | 1.381 | 0.902 |
+| Pedestal mismatch I and Q, sigma of 16 samples (at most 0.8 mV) | 0.105, 0.135 | 0.059, 0.079 | 0.163, 0.184 |
+| Model, 99th-percentile phase error, worst of 6 samples (at most 1.0 deg) | 0.160 | 0.121 | 0.205 |
+| Model and transistor phase at 22.5 degrees (at most 0.3 deg) | 0.003 | 0.014 | 0.051 |
+| Stretch: sampled noise, estimate from .noise (at most 150 uV) | 179.6, missed | 154.8, missed | 207.7, missed |
 
-| Figure | typical | slow | fast | Bench |
-|---|---|---|---|---|
-| Pedestal axes I and Q, mean of the 16 samples (mV) | 0.016, -0.193 | 0.008, -0.092 | -0.041, -0.387 | pedestal |
-| Drawn core alone, I and Q, mean of the 16 samples (mV) | -0.136, -0.059 | -0.096, -0.045 | -0.235, -0.117 | core_pedestal |
-| Effective sampling instant of bin 0 from the clock edge (ps) | -135.6 | -185.0 | -124.3 | instants |
-| v(sum) - v(vcm) before rst opens, worst slot (mV) | 1.12 | 0.70 | 1.47 | function |
-| Two frames after a 45 degree step, difference (deg) | 0.031 | 0.011 | 0.056 | phase |
-| v(vcm) spread over the four sampling instants (mV) | 2.36 | 2.46 | 2.17 | phase |
-| Power on vdd (reference included) and on vdd_d (mW) | 0.220, 0.182 | | | power |
-| Tracking time constant of bin 0 and PB_0 off after phb0 (ps), `signoff sim ... tracking` | 234.5, 74.4 | | | tracking |
-| Area of sampler_core and readout_mux (um2) | 43227, 16416 | | | lvs |
-| Wiring capacitance of sampler_core and readout_mux (fF) | 1367, 996 | | | pex |
-
-A negative instant means that a bin holds the input of that many picoseconds before its clock edge, which is the tracking lag less the edge delay. The phase error at one delay and the mean lag are that lag seen as phase (1 degree is 139 ps at 20 MHz).
-
-Two targets of the design review are missed and are written up in the design notes: the Q axis's mean at fast (-0.387 mV against 0.35 mV), and the frames after a phase step at fast (0.056 degree apart against 0.05).
+The planted faults are a Miller capacitor drawn as one hold unit cell (caught by the reset phase margin row), bin 2's bottom-plate line drawn with the tracking lines' edge gate (caught by the systematic skew row; on a patched copy it moves bin 2's instant by 334 ps and the model's p99 at typical from 0.109 to 0.670 degree), an island tab on the wrong strap in the core's layout (caught by LVS), and an inclusive bound on the sequencer's phb window (caught by the sequencer bench).
 
 ![sampler_core, drawn by layout/sampler_core.tcl](doc/sampler_core_layout.png)
 
@@ -64,14 +40,16 @@ The core (119.6 by 361.4 um) holds the sixteen 125 fF unit capacitors in common 
 
 ```
 make          # builds every netlist, the sequencer, the drawn blocks and their extraction, then runs the whole channel at typical and prints four bins and a phase
-make test     # everything CI runs: the Tcl tests, the sequencer tests, and signoff run on signoff/sampler_core.toml and signoff/molar_bins.toml
+make test     # everything CI runs: the Tcl, sequencer and model tests, signoff run on both configurations, and the datasheet plots into build/plots
+make flow     # the kit's OpenROAD flow on the sequencer, in build/flow
+make plots RUN_NAME="..."   # the datasheet plots in doc/, from the signoff run in build/signoff/molar_bins
 make crossed  # block benches at crossed corners, outside CI
 make picture  # the layout pictures in doc/
 ```
 
 `signoff` is a required tool. It judges the project and builds nothing. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Also needed, from the machine image: ngspice 45 with the kit's OSDI models, xschem, Magic, KLayout, Icarus Verilog 13, Yosys with read_slang, tclsh with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages it uses and checks for the rest.
+Also needed, from the machine image: ngspice 45 with the kit's OSDI models, xschem, Magic, KLayout, Icarus Verilog 13, Verilator 5, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), tclsh with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). gnuplot comes from Debian's packages. `.ci/run` installs the Debian packages it uses and checks for the rest.
 
 ## Ports
 
@@ -109,21 +87,26 @@ Here p = 0, 1 are the two acquisition periods and k = 0 to 3 the bins. With a ho
 
 ## CPU time
 
-Each simulation runs on one thread, and signoff runs eight at a time. The table gives the time of each run in the `.ci/run` on commit a8ddcd6 on 8 cores, from its run folders (single-threaded runs, eight at once on eight cores, so wall time per run is CPU time).
+Each simulation runs on one thread, and signoff runs eight at a time. The table gives the time of each run in the `.ci/run` on commit 659d9a1 on 8 cores, from its run folders. Runs go eight at once on eight cores, so the wall time of a run is its CPU time.
 
 | Bench | Runs in CI | Per run | In all |
 |---|---|---|---|
-| phase (5.1 us, ten frames) | 3 | 11.4 min | 34.2 min |
-| pedestal (frame 1 after a 600 ns start) | 48 | 88 s | 70.1 min |
-| instants | 51 | 54 s | 45.5 min |
-| power (0.6 us, sequencer as kit cells) | 1 | 9.7 min | 9.7 min |
-| function (1.1 us, two frames) | 3 | 2.2 min | 6.6 min |
-| core_pedestal | 48 | 6.9 s | 5.5 min |
-| droop (hold 20, then hold 0) | 1 | 3.9 min | 3.9 min |
-| noise | 3 | 47 s | 2.4 min |
-| loop, and the circuit fault on it | 6 | 2 s | 0.2 min |
+| pedestal (frame 1 after a 600 ns start) | 48 | 83 s | 66.4 min |
+| instants | 51 | 49 s | 41.6 min |
+| phase (5.1 us, ten frames) | 3 | 12.3 min | 36.8 min |
+| model (block runs and the full circle) | 18 | 117 s | 35.1 min |
+| power (0.6 us, sequencer as kit cells) | 1 | 10.1 min | 10.1 min |
+| agreement (block runs, frame 1 of the channel, the model at one delay) | 3 | 185 s | 9.3 min |
+| function (1.1 us, two frames) | 3 | 142 s | 7.1 min |
+| core_pedestal | 48 | 6.5 s | 5.2 min |
+| droop (hold 20, then hold 0) | 1 | 4.4 min | 4.4 min |
+| flow (the kit's OpenROAD flow on 2 threads, wall time) | 1 | 103 s | 1.7 min |
+| sequencer (Icarus and Verilator, with the Verilator build) | 1 | 14 s | 0.2 min |
+| noise | 3 | 12 s | 0.6 min |
+| loop, reset | 4 | 2 s or less | 0.1 min |
+| the three faults of the channel's configuration (instants at three corners, loop, sequencer) | | 80 s of wall time | |
 
-That whole `.ci/run` took 177 CPU-minutes (user time of the run and its children) and 24.5 minutes of wall time on 8 cores. The same run on commit d957ac6, without the noise bench's three runs, took 155 CPU-minutes and 21.8 minutes, so run times vary by about a tenth between runs. Two targets of the plan's budget are missed: a pedestal run takes 77 to 88 s against 60 s, because the frame alone is 87 clock cycles of the whole channel, and a sampling-instant run takes 43 to 54 s against 12 s, because it needs reltol 1e-4 (see the design notes).
+That whole `.ci/run` took 220 CPU-minutes (user time of the run and its children) and 30.1 minutes of wall time on 8 cores, against the 240 CPU-minutes and 35 minutes asked for. The run before it, on commit fcf1310, took 251 CPU-minutes and 34.5 minutes, with the noise bench's boost transients at a 10 ps step and the agreement bench running the function bench's warm-up frame. Under full load a run takes up to 40 % longer than alone, so totals move by a tenth or more between runs. Two targets of the plan's budget are missed: a pedestal run takes 83 s against 60 s, because the frame alone is 87 clock cycles of the whole channel, and a sampling-instant run takes 49 s against 12 s, because it needs reltol 1e-4 (see the design notes).
 
 ## Layout of the repository
 
@@ -131,11 +114,13 @@ That whole `.ci/run` took 177 CPU-minutes (user time of the run and its children
 |---|---|
 | `xschem/` | leaf blocks: bias, ota, bootstrap_switch, readout_switch, readout_mux, phase_gen (with sample_gate and edge_gate) |
 | `spice/` | sampler_core, channel and molar_bins, hand-written above the leaf blocks |
-| `rtl/`, `tb/` | the sequencer and its frame test |
+| `rtl/`, `tb/` | the sequencer, its frame test, the self-checking sequencer bench around the model and the reset test |
+| `model/` | the real-number channel model and its full-circle runner |
+| `flow/` | the OpenROAD flow of the sequencer, its constraints and its final timing script |
 | `layout/` | Magic Tcl scripts of the drawn blocks (sampler_core, readout_mux) and their shared switch cell |
-| `benches/` | ngspice decks, their post script and the sequencer's d_cosim wrapper |
+| `benches/` | ngspice decks, their post script, the sequencer's d_cosim wrapper, and the model and agreement benches with their block runs |
 | `tcl/molar/` | phase and pedestal arithmetic used by the post script |
-| `tests/` | tcltest cases of that arithmetic, with their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `scripts/` | Yosys script, gate netlist to SPICE, finger merge of the extracted netlists, layout pictures, crossed corners |
+| `tests/` | tcltest cases of that arithmetic, of the readout fit and of the model, with their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `scripts/` | Yosys script, gate netlist to SPICE, finger merge of the extracted netlists, layout pictures, datasheet plots, crossed corners |
 | `signoff/` | sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
-| `doc/` | design notes and the design review table |
+| `doc/` | datasheet, design notes and the design review table |

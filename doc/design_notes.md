@@ -84,6 +84,10 @@ Each note is a failure met while building the channel and drawing its core, with
 - **Verilator counted one frame too many.** Verilator sees no falling edge of rst_n at time zero, so the sequencer ran from state 0 until the first clock edge and phb_0 pulsed once. The benches count events only while rst_n is high.
 - **Check counts differed by one between the simulators.** Releasing rst_n on a clock edge raced with the edge-triggered checks. rst_n now moves a quarter cycle after the edge.
 - **Noise differed between the simulators** when drawn with `$dist_normal`. The model has its own splitmix64 and Box-Muller generator, and draws a bin's noise when the bin is first read, so a zero-width glitch on a phb line cannot draw twice.
+- **The noise estimate cost most of the model's block runs.** The noise bench's two boost transients at a 10 ps step took about 50 s of the deck's 62 s. They only charge the boost capacitors of the closed switches, and at a 100 ps step the estimate moved from 179.627 to 179.629 uV at typical, so the model's block run uses 100 ps. The noise bench itself is unchanged.
+- **The readout block run had no operating point with rst closed.** A closed bootstrapped switch has no boost charge at DC. Each readout run starts with rst open, sum and vout set by `.ic`, and closes rst at the frame start, so that slot 0 follows 20 cycles of reset as in back-to-back frames.
+- **The first readout levels put the fit's misfit into the bins' offsets.** With one gain and lopsided levels per bin, the fit left up to 0.34 mV (fast, sample 2) and pedestal0 - pedestal2 read -0.77 mV. A four-run variant moved the misfit into nl3 (0.059 per V squared) instead. The readout is now fitted over five runs, in which every bin sees +-0.1 and +-0.2 V and once vcm and no slot's level follows its predecessor's, with a gain per bin. Those gains agree within 0.05 %, and the model takes their mean. The worst residual is 0.14 to 0.26 mV on the nominal runs. Halving reltol on the readout runs moved the model's phase at 22.5 degrees by 0.002 degree.
+- **reltol 2e-4 in the sampling block run broke the operating point** at slow, sample 2 ("timestep too small"), and the run stopped on it as it must. It would have saved a fifth of that run's CPU. The run stays at the instants bench's 1e-4.
 
 ## Flow
 
@@ -112,13 +116,15 @@ The sampled-noise stretch row is missed at every crossing, as at the locked corn
 
 ## Open points
 
-These miss a target of the plan or of the design review. Every locked row that runs is met except where the pending list says otherwise. Figures are from `.ci/run` on commit a8ddcd6 unless a line names another run.
+These miss a target of the plan or of the design review. Every locked row is met, and only the sampled-noise stretch row is missed. Figures are from `.ci/run` on commit 659d9a1 unless a line names another run.
 
-- **Pedestal mean of the Q axis at fast.** Over 16 samples it is -0.387 mV against the 0.35 mV asked for (I -0.041 mV), while the nominal run at fast gives -0.18 mV (`signoff sim ... pedestal --corner fast --samples 0`) and the drawn core alone gives -0.117 mV. The part that the channel adds has not been traced yet. The sigma (0.168 mV) is far inside its 0.8 mV row.
-- **Frames after a phase step at fast.** The two frames at the first delay differ by 0.056 degree against the review's 0.05 (0.031 and 0.011 at typical and slow). On the schematic core it was 0.003 degree. The cause has not been traced. The extracted top plates carry about 70 fF of wiring and mux load, and the bench's numerical spread is of the same order.
-- **Sampled noise.** With every closed switch held on, the readout share is 157, 136 and 182 uV and the estimate 179.6, 154.8 and 207.6 uV against the 150 uV stretch row (`.ci/run` on commit a8ddcd6). The readout share is the amplifier's noise over the flip-around bandwidth, so meeting it would need a slower readout loop or a quieter input pair.
-- **CPU of two benches.** A pedestal run takes 77 to 88 s against the plan's 60 s, because the frame alone is 87 clock cycles of the whole channel. A sampling-instant run takes 43 to 54 s against 12 s, because its instants need reltol 1e-4. The whole CI took 155 and 177 CPU-minutes in two runs, against 200.
+- **Pedestal mean of the Q axis at fast.** Over 16 samples it is -0.392 mV against the 0.35 mV asked for (I -0.049 mV), and the drawn core alone gives -0.117 mV. The part that the channel adds has not been traced. One run points at frame 1 not being fully settled: with the step ceiling of the pedestal deck raised from 1 to 5 ns (typical, sample 1) bins 0 to 2 moved together by 0.26 mV and bin 3 not at all, so Q moved by 0.18 mV. The step ceiling stays at 1 ns. The sigma (0.184 mV) is far inside its 0.8 mV row.
+- **Sampled noise.** With every closed switch held on, the estimate is 179.6, 154.8 and 207.7 uV against the 150 uV stretch row, and the readout share (157, 136 and 182 uV on commit a8ddcd6) dominates it. The readout share is the amplifier's noise over the flip-around bandwidth, so meeting the row would need a slower readout loop or a quieter input pair.
+- **CPU of two benches.** A pedestal run takes 83 s on average against the plan's 60 s, because the frame alone is 87 clock cycles of the whole channel. A sampling-instant run takes 49 s against 12 s, because its instants need reltol 1e-4, and the model bench's sampling block run is the same deck (50 s of its 117 s). The whole CI took 220 CPU-minutes and 30.1 minutes on 8 cores, inside the 240 and 35 asked for. The run before it, on commit fcf1310, took 251 CPU-minutes and 34.5 minutes, with the noise bench's boost transients at 10 ps and the agreement bench running a warm-up frame. Under full load the same run takes up to 40 % longer than alone (a pedestal run 72 s alone and 103 s in that CI run), so the margin is thin.
 - **v(vcm) at the sampling instants.** The four values spread by 2.2 to 2.5 mV with the sine input, against the review's 50 uV. The spread is the tracking current C dvin/dt through the bench's 100 ohm on vcm, a delay of about 50 ps common to every bin that the mean lag contains.
-- **Tracking time constant.** On the drawn core tau is 234.5 ps at typical (`signoff sim ... tracking`, merged netlist) and about 396 ps at slow (per-finger extraction), against the plan's 150 and 200 ps. The mean lag is 0.93, 1.27 and 0.85 degree against 2.0.
+- **Tracking time constant.** On the drawn core tau is 234.5 ps at typical (`signoff sim ... tracking`, merged netlist on commit a8ddcd6) and about 396 ps at slow (per-finger extraction), against the plan's 150 and 200 ps. The mean lag is 1.01, 1.38 and 0.90 degree against 2.0.
 - **Oxide on switching edges.** In the bootstrapped cell the worst transient is VDD + 84 mV across M3's gate and drain at fast, because the boost capacitor's bottom plate undershoots to -0.08 V at turn-off. Settled voltages stay within VDD.
-- **Start-up.** After power-up the bias takes about half a microsecond to settle from the 10 uA reference, and the amplifier about 100 ns to come off the rail, so the first frame after rst_n is a warm-up in every bench but the pedestal bench, which starts its clock at 600 ns. signoff notes that the operating point of the whole-channel and sampling-instant benches converges only by ngspice's transient fallback, because the boost and hold nodes float at DC. These benches start from a supply ramp and measure only after a warm-up frame, a reset phase or a settled bias.
+- **Start-up.** After power-up the bias takes about half a microsecond to settle from the 10 uA reference, and the amplifier about 100 ns to come off the rail, so the first frame after rst_n is a warm-up in the function, phase, droop and power benches. The pedestal and agreement benches start their clock at 600 ns instead and read frame 1. signoff notes that the operating point of the whole-channel and sampling-instant benches converges only by ngspice's transient fallback, because the boost and hold nodes float at DC. These benches start from a supply ramp and measure only after a warm-up frame, a reset phase or a settled bias.
+- **Channel gain.** The gain from vin to vout is 0.980 to 0.983 over the corners (readout block runs of the model bench), so a 0.2 V amplitude reads as 0.196 V. It is common to every bin and does not move the phase.
+
+The frames after a phase step, 0.056 degree apart at fast on commit a8ddcd6, are now 0.009, 0.016 and 0.048 degree apart, inside the review's 0.05.
