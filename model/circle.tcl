@@ -60,7 +60,7 @@ file mkdir $work
 
 # COMPILE
 # A build is reused while it is newer than every source.
-set sources [lmap name {rtl/sequencer.sv model/phase_lines.sv model/channel_model.sv model/circle_tb.sv} {
+set sources [lmap name {rtl/sequencer.sv model/phase_lines.sv model/channel_model.sv model/sequenced_channel.sv model/phase_math.sv model/circle_tb.sv} {
     file join $root $name
 }]
 

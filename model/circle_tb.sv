@@ -3,51 +3,26 @@
 
 module circle_tb;
 
+  import phase_math::*;
+
   localparam real HALF_NS      = 3.125;
   localparam real PERIOD_NS    = 2.0 * HALF_NS;
   localparam real FREQUENCY_HZ = 20.0e6;
   localparam real PI           = 3.14159265358979323846;
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic       run = 1'b0;
-  logic [4:0] hold = 5'd0;
-  logic [3:0] phb_lo, phb_hi, phi_lo, phi_hi, rd_lo, rd_hi;
-  logic       rst_lo, rst_hi, valid;
-  logic [1:0] bin;
-  logic [12:0] line;
-  real        delay_ns = 0.0;
-  real        vout;
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        run = 1'b0;
+  logic [4:0]  hold = 5'd0;
+  logic [12:0] lo, hi, line;
+  logic [1:0]  bin;
+  logic        valid;
+  real         delay_ns = 0.0;
+  real         vout;
 
-  sequencer frame_sequencer (.*);
-
-  phase_lines lines (
-    .clk  (clk),
-    .lo   ({phb_lo, phi_lo, rd_lo, rst_lo}),
-    .hi   ({phb_hi, phi_hi, rd_hi, rst_hi}),
-    .line (line)
-  );
-
-  channel_model model (
-    .phb      (line[12:9]),
-    .phi      (line[8:5]),
-    .rd       (line[4:1]),
-    .rst      (line[0]),
-    .delay_ns (delay_ns),
-    .vout     (vout)
-  );
+  sequenced_channel #(.FREQUENCY_HZ(FREQUENCY_HZ)) channel (.*);
 
   always #(HALF_NS) clk = ~clk;
-
-  function automatic real magnitude(input real value);
-    return value < 0.0 ? -value : value;
-  endfunction
-
-  function automatic real wrap(input real degrees);
-    real wrapped;
-    wrapped = degrees - 360.0 * $floor((degrees + 180.0) / 360.0);
-    return wrapped == -180.0 ? 180.0 : wrapped;
-  endfunction
 
   // OPTIONS
   int  frames = 360;

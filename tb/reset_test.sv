@@ -9,29 +9,12 @@ module reset_test;
   logic        rst_n = 1'b0;
   logic        run = 1'b1;
   logic [4:0]  hold = 5'd2;
-  logic [3:0]  phb_lo, phb_hi, phi_lo, phi_hi, rd_lo, rd_hi;
-  logic        rst_lo, rst_hi, valid;
+  logic [12:0] lo, hi, line;
   logic [1:0]  bin;
-  logic [12:0] line;
+  logic        valid;
   real         vout;
 
-  sequencer frame_sequencer (.*);
-
-  phase_lines lines (
-    .clk  (clk),
-    .lo   ({phb_lo, phi_lo, rd_lo, rst_lo}),
-    .hi   ({phb_hi, phi_hi, rd_hi, rst_hi}),
-    .line (line)
-  );
-
-  channel_model model (
-    .phb      (line[12:9]),
-    .phi      (line[8:5]),
-    .rd       (line[4:1]),
-    .rst      (line[0]),
-    .delay_ns (0.0),
-    .vout     (vout)
-  );
+  sequenced_channel channel (.*, .delay_ns(0.0));
 
   always #(HALF_NS) clk = ~clk;
 
@@ -40,7 +23,7 @@ module reset_test;
   int checks = 0;
 
   logic [41:0] outputs;
-  assign outputs = {phb_lo, phb_hi, phi_lo, phi_hi, rd_lo, rd_hi, rst_lo, rst_hi, bin, valid, line};
+  assign outputs = {lo, hi, bin, valid, line};
 
   task automatic check();
     checks++;

@@ -12,7 +12,7 @@ proc fail {message} {
     exit 1
 }
 
-set sources [lmap name {rtl/sequencer.sv model/phase_lines.sv model/channel_model.sv tb/reset_test.sv} {
+set sources [lmap name {rtl/sequencer.sv model/phase_lines.sv model/channel_model.sv model/sequenced_channel.sv model/phase_math.sv tb/reset_test.sv} {
     file join $root $name
 }]
 set binary [file join $work reset_test.vvp]

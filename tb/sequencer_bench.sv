@@ -3,6 +3,8 @@
 
 module sequencer_bench;
 
+  import phase_math::*;
+
   localparam real HALF_NS      = 3.125;
   localparam real PERIOD_NS    = 2.0 * HALF_NS;
   localparam real AMPLITUDE_V  = 0.2;
@@ -14,42 +16,15 @@ module sequencer_bench;
   logic        rst_n = 1'b0;
   logic        run = 1'b0;
   logic [4:0]  hold = 5'd0;
-  logic [3:0]  phb_lo, phb_hi, phi_lo, phi_hi, rd_lo, rd_hi;
-  logic        rst_lo, rst_hi, valid;
+  logic [12:0] lo, hi, line;
   logic [1:0]  bin;
-  logic [12:0] line;
+  logic        valid;
   real         delay_ns = 0.0;
   real         vout;
 
-  sequencer frame_sequencer (.*);
-
-  phase_lines lines (
-    .clk  (clk),
-    .lo   ({phb_lo, phi_lo, rd_lo, rst_lo}),
-    .hi   ({phb_hi, phi_hi, rd_hi, rst_hi}),
-    .line (line)
-  );
-
-  channel_model #(.AMPLITUDE_V(AMPLITUDE_V), .FREQUENCY_HZ(FREQUENCY_HZ)) model (
-    .phb      (line[12:9]),
-    .phi      (line[8:5]),
-    .rd       (line[4:1]),
-    .rst      (line[0]),
-    .delay_ns (delay_ns),
-    .vout     (vout)
-  );
+  sequenced_channel #(.AMPLITUDE_V(AMPLITUDE_V), .FREQUENCY_HZ(FREQUENCY_HZ)) channel (.*);
 
   always #(HALF_NS) clk = ~clk;
-
-  function automatic real magnitude(input real value);
-    return value < 0.0 ? -value : value;
-  endfunction
-
-  function automatic real wrap(input real degrees);
-    real wrapped;
-    wrapped = degrees - 360.0 * $floor((degrees + 180.0) / 360.0);
-    return wrapped == -180.0 ? 180.0 : wrapped;
-  endfunction
 
   int failures = 0;
   int checks = 0;
@@ -105,7 +80,7 @@ module sequencer_bench;
   // BIN VALUES
   // Ideal sample of bin k: the source at the rising edge of frame cycle 10 + 2k
   function automatic real ideal(input int k);
-    return model.vcm + AMPLITUDE_V * $sin(2.0 * PI * FREQUENCY_HZ *
+    return channel.model.vcm + AMPLITUDE_V * $sin(2.0 * PI * FREQUENCY_HZ *
                                         (frame_time + (10.0 + 2.0 * k) * PERIOD_NS - delay_ns) * 1.0e-9);
   endfunction
 
@@ -115,21 +90,21 @@ module sequencer_bench;
   function automatic real tolerance(input int k);
     real held_us;
     held_us = ((16.0 + 8.0 * frame_hold + 16.0 * k + 15.5) - (10.0 + 2.0 * k)) * PERIOD_NS * 1.0e-3;
-    return magnitude(model.offset) + magnitude(model.pedestal[k])
-         + magnitude(model.gain - 1.0) * AMPLITUDE_V
-         + magnitude(model.gain) * (magnitude(model.nl2) * AMPLITUDE_V ** 2 + magnitude(model.nl3) * AMPLITUDE_V ** 3)
-         + 2.0 * PI * FREQUENCY_HZ * AMPLITUDE_V * magnitude(model.instant[k]) * 1.0e-9
-         + magnitude(model.carry[k]) * SWING_V
-         + magnitude(model.droop) * held_us
-         + 5.0 * model.noise
+    return magnitude(channel.model.offset) + magnitude(channel.model.pedestal[k])
+         + magnitude(channel.model.gain - 1.0) * AMPLITUDE_V
+         + magnitude(channel.model.gain) * (magnitude(channel.model.nl2) * AMPLITUDE_V ** 2 + magnitude(channel.model.nl3) * AMPLITUDE_V ** 3)
+         + 2.0 * PI * FREQUENCY_HZ * AMPLITUDE_V * magnitude(channel.model.instant[k]) * 1.0e-9
+         + magnitude(channel.model.carry[k]) * SWING_V
+         + magnitude(channel.model.droop) * held_us
+         + 5.0 * channel.model.noise
          + 1.0e-6;
   endfunction
 
   // The offset cancels in both differences, so the phase may turn by the rest of the four tolerances.
   function automatic real phase_tolerance();
     real across, along, ratio;
-    across = tolerance(0) + tolerance(2) - 2.0 * magnitude(model.offset);
-    along  = tolerance(1) + tolerance(3) - 2.0 * magnitude(model.offset);
+    across = tolerance(0) + tolerance(2) - 2.0 * magnitude(channel.model.offset);
+    along  = tolerance(1) + tolerance(3) - 2.0 * magnitude(channel.model.offset);
     ratio  = $sqrt(across ** 2 + along ** 2) / (2.0 * AMPLITUDE_V);
     return ratio < 1.0 ? $asin(ratio) * 180.0 / PI : 180.0;
   endfunction

@@ -7,7 +7,7 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 }
 file mkdir $work
 
-set sources [lmap name {rtl/sequencer.sv model/phase_lines.sv model/channel_model.sv tb/sequencer_bench.sv} {
+set sources [lmap name {rtl/sequencer.sv model/phase_lines.sv model/channel_model.sv model/sequenced_channel.sv model/phase_math.sv tb/sequencer_bench.sv} {
     file join $root $name
 }]
 set params +params=[file join $root tests cases model_mismatch.txt]
