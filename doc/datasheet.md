@@ -107,7 +107,7 @@ A negative instant means that a bin holds the input of that many picoseconds bef
 
 ## Error budget
 
-Each source is turned into phase with the 4-bin rule. An error of sigma s in each bin gives sqrt(2) s / 0.4 V radians per axis, a delay d gives 360 f d degrees, and a third harmonic of relative size h3 gives a phase ripple of h3 radians peak. The figures are the fast corner's, the worst for every source but the random skew (slow).
+Each source is turned into phase with the 4-bin rule. An error of sigma s in each bin gives sqrt(2) s / 0.4 V radians per axis, a delay d gives 360 f d degrees, and a third harmonic of relative size h3 gives a phase ripple of h3 radians peak. The figures are the fast corner's, the worst for every source but the two skews (slow).
 
 | Source | Measured | Phase (deg) | From |
 |---|---|---|---|
