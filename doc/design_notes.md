@@ -119,7 +119,7 @@ The sampled-noise stretch row is missed at every crossing, as at the locked corn
 These miss a target of the plan or of the design review. Every locked row is met, and only the sampled-noise stretch row is missed. Figures are from `.ci/run` on commit 659d9a1 unless a line names another run.
 
 - **Pedestal mean of the Q axis at fast.** Over 16 samples it is -0.392 mV against the 0.35 mV asked for (I -0.049 mV), and the drawn core alone gives -0.117 mV. The part that the channel adds has not been traced. One run points at frame 1 not being fully settled: with the step ceiling of the pedestal deck raised from 1 to 5 ns (typical, sample 1) bins 0 to 2 moved together by 0.26 mV and bin 3 not at all, so Q moved by 0.18 mV. The step ceiling stays at 1 ns. The sigma (0.184 mV) is far inside its 0.8 mV row.
-- **Sampled noise.** With every closed switch held on, the estimate is 179.6, 154.8 and 207.7 uV against the 150 uV stretch row, and the readout share (157, 136 and 182 uV on commit a8ddcd6) dominates it. The readout share is the amplifier's noise over the flip-around bandwidth, so meeting the row would need a slower readout loop or a quieter input pair.
+- **Sampled noise.** With every closed switch held on, the estimate is 179.6, 154.8 and 207.7 uV against the 150 uV stretch row, and the readout share (156.8, 135.9 and 181.9 uV) dominates it. The readout share is the amplifier's noise over the flip-around bandwidth, so meeting the row would need a slower readout loop or a quieter input pair.
 - **CPU of two benches.** A pedestal run takes 83 s on average against the plan's 60 s, because the frame alone is 87 clock cycles of the whole channel. A sampling-instant run takes 49 s against 12 s, because its instants need reltol 1e-4, and the model bench's sampling block run is the same deck (50 s of its 117 s). The whole CI took 220 CPU-minutes and 30.1 minutes on 8 cores, inside the 240 and 35 asked for. The run before it, on commit fcf1310, took 251 CPU-minutes and 34.5 minutes, with the noise bench's boost transients at 10 ps and the agreement bench running a warm-up frame. Under full load the same run takes up to 40 % longer than alone (a pedestal run 72 s alone and 103 s in that CI run), so the margin is thin.
 - **v(vcm) at the sampling instants.** The four values spread by 2.2 to 2.5 mV with the sine input, against the review's 50 uV. The spread is the tracking current C dvin/dt through the bench's 100 ohm on vcm, a delay of about 50 ps common to every bin that the mean lag contains.
 - **Tracking time constant.** On the drawn core tau is 234.5 ps at typical (`signoff sim ... tracking`, merged netlist on commit a8ddcd6) and about 396 ps at slow (per-finger extraction), against the plan's 150 and 200 ps. The mean lag is 1.01, 1.38 and 0.90 degree against 2.0.
