@@ -106,7 +106,7 @@ Each simulation runs on one thread, and signoff runs eight at a time. The table 
 | loop, reset | 4 | 2 s or less | 0.1 min |
 | the three faults of the channel's configuration (instants at three corners, loop, sequencer) | | 80 s of wall time | |
 
-That whole `.ci/run` took 220 CPU-minutes (user time of the run and its children) and 30.1 minutes of wall time on 8 cores, against the 240 CPU-minutes and 35 minutes asked for. The run before it, on commit fcf1310, took 251 CPU-minutes and 34.5 minutes, with the noise bench's boost transients at a 10 ps step and the agreement bench running the function bench's warm-up frame. Under full load a run takes up to 40 % longer than alone, so totals move by a tenth or more between runs. Two targets of the plan's budget are missed: a pedestal run takes 83 s against 60 s, because the frame alone is 87 clock cycles of the whole channel, and a sampling-instant run takes 49 s against 12 s, because it needs reltol 1e-4 (see the design notes).
+That whole `.ci/run` took 220 CPU-minutes (user time of the run and its children) and 30.1 minutes of wall time on 8 cores, against the 240 CPU-minutes and 35 minutes asked for. The last run, on commit 4bec76c (the model testbenches' shared module and the plot script's axis), gave the same value for every row and took 218 CPU-minutes and 29.9 minutes. The run before it, on commit fcf1310, took 251 CPU-minutes and 34.5 minutes, with the noise bench's boost transients at a 10 ps step and the agreement bench running the function bench's warm-up frame. Under full load a run takes up to 40 % longer than alone, so totals move by a tenth or more between runs. Two targets of the plan's budget are missed: a pedestal run takes 83 s against 60 s, because the frame alone is 87 clock cycles of the whole channel, and a sampling-instant run takes 49 s against 12 s, because it needs reltol 1e-4 (see the design notes).
 
 ## Layout of the repository
 
