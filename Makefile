@@ -76,13 +76,13 @@ build/seq/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ $<
 
-build/seq/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
+build/seq/sequencer_tb.vvp: rtl/sequencer.sv tb/frame_reference.sv tb/sequencer_tb.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ $^
 
 # the same frame test on the gate netlist that the power bench simulates
-build/seq/sequencer_gates_tb.vvp: build/seq/sequencer_gates.v tb/sequencer_tb.sv
-	iverilog -g2012 -o $@ $< $(STDCELL_VERILOG) tb/sequencer_tb.sv
+build/seq/sequencer_gates_tb.vvp: build/seq/sequencer_gates.v tb/frame_reference.sv tb/sequencer_tb.sv
+	iverilog -g2012 -o $@ $< $(STDCELL_VERILOG) tb/frame_reference.sv tb/sequencer_tb.sv
 
 build/seq/sequencer_gates.v: rtl/sequencer.sv scripts/synth.ys
 	@mkdir -p build/seq

@@ -163,62 +163,14 @@ proc blocks::run_timed {name args} {
 # difference of frozen island charge, and its pedestal from their mean, since the input crosses
 # the level at the instant in both.
 proc blocks::sampling {} {
-    set body [bench_circuit instants.sp]
-    append body {
-.csparam level={level}
-
-.control
-set num_threads=1
-set numdgt=10
-save v(top0) v(top1) v(top2) v(top3) v(isl0) v(isl1) v(isl2) v(isl3)
-tran 200p $&tstop
-
-* ISLAND CHARGE
-* As in the instants bench: isl - g*top over two windows after each instant, g from how far the
-* island followed its top plate between them
-let failed = 0
-foreach k 0 1 2 3
-  let first = t0 + (2 + 2*$k)*period
-  let second = first + 8*period
-  let tops = vector(4)
-  let islands = vector(4)
-  let n = 0
-  foreach period_start $&first $&second
-    foreach delay 0.7e-9 2.3e-9
-      let from = $period_start + $delay
-      let to = from + 0.6e-9
-      let top_value = 1e3
-      let isl_value = 1e3
-      meas tran top_value avg v(top$k) from=$&from to=$&to
-      meas tran isl_value avg v(isl$k) from=$&from to=$&to
-      if top_value > 10 or isl_value > 10
-        let failed = failed + 1
-      end
-      let tops[n] = top_value
-      let islands[n] = isl_value
-      let n = n + 1
-    end
+    set body "[bench_circuit instants.sp]\n.csparam level={level}\n[bench_control instants.sp]"
+    set body [replace $body {  print systematic_skew_ps random_skew_ps} {  print systematic_skew_ps random_skew_ps
+  foreach k 0 1 2 3
+    let pedestal{$k}_v = (level - held{$k})/followed{$k} - level
   end
-  let followed = ((islands[1] - islands[3]) - (islands[0] - islands[2]))/((tops[1] - tops[3]) - (tops[0] - tops[2]))
-  if followed < 0.8 or followed > 1
-    echo "bin $k: island follows its top plate by $&followed"
-    let failed = failed + 1
-  end
-  let frozen = (islands[1] - islands[3]) - followed*(tops[1] - tops[3])
-  let held = (islands[1] + islands[3] - followed*(tops[1] + tops[3]))/2
-  let instant{$k}_ps = -1e12*frozen/(2*slope*followed)
-  let pedestal{$k}_v = (level - held)/followed - level
-  let followed{$k} = followed
-end
-
-if failed = 0
   print instant0_ps instant1_ps instant2_ps instant3_ps > sampling.values
   print pedestal0_v pedestal1_v pedestal2_v pedestal3_v >> sampling.values
-  print followed0 followed1 followed2 followed3 >> sampling.values
-else
-  echo "$&failed measurements failed"
-end
-.endc}
+  print followed0 followed1 followed2 followed3 >> sampling.values}]
     simulate sampling "molar-bins model block run, sampling instants and pedestals" $body
     return [values sampling]
 }

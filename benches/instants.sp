@@ -180,6 +180,9 @@ foreach k 0 1 2 3
   end
   let frozen = (islands[1] - islands[3]) - followed*(tops[1] - tops[3])
   let instants[$k] = -1e12*frozen/(2*slope*followed)
+  * island charge held at the level, which the model bench turns into a pedestal
+  let held{$k} = (islands[1] + islands[3] - followed*(tops[1] + tops[3]))/2
+  let followed{$k} = followed
 end
 
 if failed = 0

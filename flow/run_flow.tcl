@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh flow/run_flow.tcl   (from the project's root; NUM_CORES sets the flow's threads)
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -28,6 +27,7 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
     set work [file join $root build flow]
 }
 if {![info exists env(FLOW_HOME)]} { fail "FLOW_HOME is not set" }
+# the flow's threads
 set cores [expr {[info exists env(NUM_CORES)] ? $env(NUM_CORES) : 2}]
 
 set results [file join $work results ihp-sg13g2 sequencer base]

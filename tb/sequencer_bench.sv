@@ -4,6 +4,7 @@
 module sequencer_bench;
 
   import phase_math::*;
+  import frame_reference::*;
 
   localparam real HALF_NS      = 3.125;
   localparam real PERIOD_NS    = 2.0 * HALF_NS;
@@ -40,10 +41,6 @@ module sequencer_bench;
   int  frames_read = 0;
   int  holds_read[32];
 
-  function automatic int frame_length(input int n);
-    return 80 + 8 * n;
-  endfunction
-
   // A new bench phase for every frame, 37 degrees on, so that the frames cover every quadrant
   function automatic real bench_phase(input int f);
     return real'((37 * f) % 360);
@@ -67,15 +64,6 @@ module sequencer_bench;
       end
     end
   end
-
-  // {valid, bin} in half cycle h of a frame with hold n (h = 2c in the high half of cycle c, 2c + 1 in its low half)
-  function automatic logic [2:0] expected_valid(input int h, input int n);
-    int r;
-    r = 16 + 8 * n;
-    for (int k = 0; k < 4; k++)
-      if (h >= 2 * (r + 16 * k + 12) && h < 2 * (r + 16 * k + 15) + 1) return {1'b1, 2'(k)};
-    return 3'b000;
-  endfunction
 
   // BIN VALUES
   // Ideal sample of bin k: the source at the rising edge of frame cycle 10 + 2k

@@ -3,6 +3,8 @@
 
 module sequencer_tb;
 
+  import frame_reference::*;
+
   localparam real HALF = 3.125;
 
   logic       clk = 1'b0;
@@ -51,10 +53,6 @@ module sequencer_tb;
   int  sample_cycle[4];
   int  holds[13] = '{0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 15, 20, 31};
 
-  function automatic int frame_length(input int n);
-    return 80 + 8 * n;
-  endfunction
-
   always @(posedge clk) if (rst_n) begin
     cycle++;
     if (cycle % 8 == 0 && (!busy || cycle == frame_start + frame_length(frame_hold))) begin
@@ -87,15 +85,6 @@ module sequencer_tb;
       if (h >= 2 * (r + 16 * k + 4) + 1 && h < 2 * (r + 16 * k + 15) + 1) rd[k] = 1'b1;
     end
     return {phb, phi, rd, rst};
-  endfunction
-
-  // {valid, bin}
-  function automatic logic [2:0] expected_valid(input int h, input int n);
-    int r;
-    r = 16 + 8 * n;
-    for (int k = 0; k < 4; k++)
-      if (h >= 2 * (r + 16 * k + 12) && h < 2 * (r + 16 * k + 15) + 1) return {1'b1, 2'(k)};
-    return 3'b000;
   endfunction
 
   // HALF-CYCLE COMPARISON
