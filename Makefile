@@ -38,7 +38,7 @@ LAYOUTS := sampler_core readout_mux
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # each run generates its kit devices into a folder of its own
-build/layout/%.gds: layout/%.tcl layout/switch_cell.tcl
+build/layout/%.gds: layout/%.tcl layout/switch_cell.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	rm -rf $@ build/layout/dev/$*
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1
