@@ -46,17 +46,21 @@ build/layout/%.gds: layout/%.tcl layout/switch_cell.tcl layout/draw.tcl
 
 # EXTRACTION
 # signoff's own Magic extraction names the nets as the schematic does. It is
-# taken from a copy of the core's configuration without the extracted key,
-# which would otherwise hand back the merged netlist.
+# taken from a copy of the configuration that lists the cell, without the
+# extracted key, which would otherwise hand back the merged netlist.
 extract: $(LAYOUTS:%=build/extracted_merged/%.spice)
 
-build/extract/magic.toml: signoff/sampler_core.toml
+CONFIG_OF_sampler_core := sampler_core
+CONFIG_OF_readout_mux := sampler_core
+
+build/extract/%.toml: signoff/%.toml
 	@mkdir -p $(@D)
 	{ echo 'kind = "analog"'; echo 'kit = "$(PDK)"'; sed -e '/^include/d' -e '/^extracted/d' $<; } > $@
 
-build/extract/%.spice: build/layout/%.gds build/extract/magic.toml $(NETLISTS) spice/sampler_core.spice
+.SECONDEXPANSION:
+build/extract/%.spice: build/layout/%.gds build/extract/$$(CONFIG_OF_$$*).toml $(NETLISTS) spice/sampler_core.spice
 	rm -f $@
-	signoff extract build/extract/magic.toml $* --to build/extract
+	signoff extract build/extract/$(CONFIG_OF_$*).toml $* --to build/extract
 	@test -s $@
 
 .SECONDARY: $(LAYOUTS:%=build/extract/%.spice)
@@ -64,7 +68,7 @@ build/extract/%.spice: build/layout/%.gds build/extract/magic.toml $(NETLISTS) s
 build/extracted_merged/%.spice: build/extract/%.spice scripts/merge_fingers.tcl
 	tclsh scripts/merge_fingers.tcl $< $@
 
-picture: doc/sampler_core_layout.png doc/readout_mux_layout.png
+picture: $(LAYOUTS:%=doc/%_layout.png)
 
 doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r scripts/layout_png.py
