@@ -179,8 +179,8 @@ proc blocks::sampling {} {
 # The noise bench's estimate
 proc blocks::noise {} {
     set body "[bench_circuit noise.sp]\n[bench_control noise.sp]"
-    set body [replace $body "print ktc_uv track_uv read_uv sampled_noise_uv" \
-        "print ktc_uv track_uv read_uv sampled_noise_uv\n  print sampled_noise_uv > noise.values"]
+    set body [replace $body "print ktc_uv ktcsum_uv track_uv reset_uv read_uv sampled_noise_uv" \
+        "print ktc_uv ktcsum_uv track_uv reset_uv read_uv sampled_noise_uv\n  print sampled_noise_uv > noise.values"]
     simulate noise "molar-bins model block run, sampled noise estimate from .noise" [inner_names $body]
     return [values noise]
 }

@@ -1,6 +1,6 @@
-molar-bins sampled noise estimate from .noise, tracking and readout
+molar-bins sampled noise estimate from .noise, tracking, reset and readout
 .include spice/sampler_core.spice
-.param vcm_bench=0.6 on_track=1 on_read=0 held=0 probe=0
+.param vcm_bench=0.6 on_track=1 on_reset=0 on_read=0 held=0 probe=0 sum_probe=0
 .param boost_bs0=0 boost_pb0=0 boost_rst=0 boost_out0=0 boost_isl0=0
 
 * SUPPLIES AND REFERENCES
@@ -16,16 +16,18 @@ Vsource vin_source 0 dc 0.6 ac 1
 Rsource vin_source vin 100
 
 * SWITCH CONTROLS
-* Bin 0 tracks (with rst closed), or bin 0 is read in flip-around; the others stay open.
+* Bin 0 tracks (with rst closed), rst alone is closed, or bin 0 is read in flip-around; the
+* others stay open.
 * The transient that charges the boost capacitors starts from open switches and closes them at
 * 20 ns, so its operating point must see the lines low; the .noise runs see them at their DC value.
 Vtrack track 0 dc {vdd*on_track*held} pwl(0 0 20n 0 20.2n {vdd*on_track})
 Vread read 0 dc {vdd*on_read*held} pwl(0 0 20n 0 20.2n {vdd*on_read})
+Vreset rst_line 0 dc {vdd*(on_track + on_reset)*held} pwl(0 0 20n 0 20.2n {vdd*(on_track + on_reset)})
 
 Xbias vdd 0 iref nbias bias
 Xota vdd 0 vcm sum vout nbias ota
 Xcore vdd 0 vin vcm track 0 0 0 track 0 0 0 top0 top1 top2 top3 isl0 isl1 isl2 isl3 sampler_core
-Xmux vdd 0 top0 top1 top2 top3 isl0 isl1 isl2 isl3 sum vout vcm read 0 0 0 track readout_mux
+Xmux vdd 0 top0 top1 top2 top3 isl0 isl1 isl2 isl3 sum vout vcm read 0 0 0 rst_line readout_mux
 Cload vout 0 2p
 
 * The summing node has no DC path in readout, so a noiseless 30 Mohm sets it. It must stay far
@@ -47,6 +49,8 @@ Vhold_bs0 xcore.xbs0.ct boost_bs0 {boost_bs0}
 Rhold_bs0 boost_bs0 xcore.xbs0.cb 10k noisy=0
 Vhold_pb0 xcore.xpb0.ct boost_pb0 {boost_pb0}
 Rhold_pb0 boost_pb0 xcore.xpb0.cb 10k noisy=0
+.endif
+.if (held == 1 && on_track + on_reset == 1)
 Vhold_rst xmux.xrst.ct boost_rst {boost_rst}
 Rhold_rst boost_rst xmux.xrst.cb 10k noisy=0
 .endif
@@ -61,10 +65,11 @@ Rhold_isl0 boost_isl0 xmux.xisl0.cb 10k noisy=0
 * without a path. 1 Tohm from every node gives them one.
 .options rshunt=1e12
 
-* HOLD NODE
-* temperature, and a probe for the node's capacitance with every switch open
+* HOLD NODE AND SUMMING NODE
+* temperature, and probes for the nodes' capacitance with every switch open
 Btemp temp_c 0 V=temper
 Iprobe isl0 top0 dc 0 ac {probe}
+Isum_probe 0 sum dc 0 ac {sum_probe}
 .csparam supply={vdd}
 
 .control
@@ -80,11 +85,14 @@ let boost_isl0 = 0
 let drive_bs0 = 0
 let drive_pb0 = 0
 let drive_rst = 0
+let drive_reset = 0
 let drive_out0 = 0
 let drive_isl0 = 0
 let temp_k = 0
 let node_f = 0
+let sum_f = 0
 let track_uv = 0
+let reset_sum_uv = 0
 let read_uv = 0
 let level_error = 1
 
@@ -138,6 +146,16 @@ ac lin 1 10meg 10meg
 let const.node_f = imag(1/v(top0,isl0))/(2*pi*10e6)
 alterparam probe=0
 
+* SUMMING NODE CAPACITANCE
+* Taken at 1 GHz, where the amplifier's gain from sum to vout is well under one, so that the
+* reset switch's overlap to vout is not multiplied by it. From 10 MHz to 10 GHz the figure
+* moves by about 10 % at typical.
+alterparam sum_probe=1
+reset
+ac lin 1 1g 1g
+let const.sum_f = imag(1/v(sum))/(2*pi*1e9)
+alterparam sum_probe=0
+
 * TRACKING NOISE
 setplot const
 alterparam held=1
@@ -154,6 +172,19 @@ let const.drive_rst = v(xmux.xrst.g) - v(vout)
 let const.temp_k = v(temp_c) + 273.15
 noise v(top0,isl0) vsource dec 20 1k 100g
 let const.track_uv = 1e6*onoise_total
+
+* RESET NOISE
+* When rst opens, sum keeps the unity-gain reset's noise on its own capacitance, and the readout
+* moves that charge onto the hold capacitor. The .noise run of the readout cannot see it.
+alterparam on_track=0
+alterparam on_reset=1
+setplot const
+reset
+op
+let const.drive_reset = v(xmux.xrst.g) - v(vout)
+noise v(sum) vsource dec 20 1k 100g
+let const.reset_sum_uv = 1e6*onoise_total
+alterparam on_reset=0
 
 * READOUT NOISE
 alterparam on_track=0
@@ -174,8 +205,10 @@ let const.read_uv = 1e6*onoise_total
 setplot const
 * The node's own capacitance sets kT/C; the wire and switch loads add about 3 % to the capacitor.
 let ktc_uv = 1e6*sqrt(1.380649e-23*temp_k/node_f)
-let sampled_noise_uv = sqrt(track_uv^2 + read_uv^2)
-let drive_min = min(min(min(drive_bs0, drive_pb0), drive_rst), min(drive_out0, drive_isl0))
+let reset_uv = reset_sum_uv*sum_f/node_f
+let ktcsum_uv = 1e6*sqrt(1.380649e-23*temp_k*sum_f)/node_f
+let sampled_noise_uv = sqrt(track_uv^2 + reset_uv^2 + read_uv^2)
+let drive_min = min(min(min(drive_bs0, drive_pb0), min(drive_rst, drive_reset)), min(drive_out0, drive_isl0))
 if drive_min < 0.5*supply
   echo a closed switch is barely on: gate drive $&drive_min V
   let bad = 1
@@ -188,12 +221,16 @@ if track_uv < ktc_uv
   echo tracking share $&track_uv uV is below kT/C $&ktc_uv uV
   let bad = 1
 end
+if reset_uv < ktcsum_uv
+  echo reset share $&reset_uv uV is below sqrt(kT Csum)/C $&ktcsum_uv uV
+  let bad = 1
+end
 echo "noise figures are estimates from .noise"
 print boost_bs0 boost_pb0 boost_rst boost_out0 boost_isl0
-print drive_bs0 drive_pb0 drive_rst drive_out0 drive_isl0
-print node_f temp_k
+print drive_bs0 drive_pb0 drive_rst drive_reset drive_out0 drive_isl0
+print node_f sum_f temp_k
 if bad = 0
-  print ktc_uv track_uv read_uv sampled_noise_uv
+  print ktc_uv ktcsum_uv track_uv reset_uv read_uv sampled_noise_uv
 end
 .endc
 .end
