@@ -6,10 +6,13 @@ molar-bins whole IP with the sequencer's gate netlist, power over one frame
 .include benches/bench_supplies.inc
 .options method=gear
 
-* rst_n is released between clock edges; the first frame starts on the edge at tframe
-.param trelease=40n
+* The clock starts once the bias has settled after power-up, as in the pedestal bench, so that the
+* frame draws the amplifier's full current. rst_n is released between clock edges, and the first
+* frame starts on the edge at tframe.
+.param tclock=600n tramp=200n
+.param trelease='tclock + 15n'
 .param tframe='tclock + 50p + 10*period'
-.csparam frame_start={tframe} frame_end={tframe + 80*period}
+.csparam frame_start={tframe} frame_end={tframe + 80*period} tstop={tframe + 80*period + 1n}
 
 * CONTROL AND INPUT
 Vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 100p} {vdd})
@@ -25,7 +28,7 @@ Cload vout 0 2p
 set num_threads=1
 set numdgt=10
 save i(vdd) i(vdd_d)
-tran 0.5n 595n
+tran 0.5n $&tstop
 
 * one frame from its first clock edge; the bench's 10 uA reference is counted at vdd
 meas tran ivdd avg i(vdd) from=$&frame_start to=$&frame_end

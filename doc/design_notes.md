@@ -39,7 +39,7 @@ Each note is a failure met while building the channel and drawing its core, with
 - **The readout mux's estimated loads were low.** Drawn, sum carries 37 fF (estimate 20 fF), vout 72 fF (50 fF) and each rd line about 50 fF (10 fF). The reset margin and spread above hold with the drawn mux in the channel.
 - **Smaller slips.** A Metal5 shield wider than 30 um broke the slit rule and is split into strips. A shield link beside an island's via stack shorted the island to vss in LVS. The mux's lower vss line landed on the switches' output metal and shorted vss to sum and vout. TopMetal1 strips reached the array's dummy row (TM1.b). Each was moved.
 - **Magic's extraction split every finger into a device of its own.** The core's 128 devices became 256 and the channel's transistor benches cost 60 % more (the function bench at fast 206 CPU-seconds against 126 on the schematic). Merging the parallel fingers of the same netlist brought it to 121 s. The project now writes its own extraction of the drawn blocks, with each multi-finger device as one instance of the schematic's width and finger count and the drawn junction areas summed onto it. Copies with m would have shared one mismatch draw sized for one finger. The function bench at fast then takes 137 CPU-seconds. Two kit rules make the merged netlist differ from the one with a device per finger. The kit divides the outer fringe capacitance by ng, so a merged 12 um switch has about 2 fF less gate overlap on each side, the driver delay is 7 ps shorter and the bins sit 12 mV lower at fast (common to every bin). The kit also draws the channel length once per instance, so a merged device keeps one finger's length mismatch, and the core's pedestal sigma is 2.6 to 3 times that of the per-finger netlist (I at typical 0.143 against 0.055 mV), close to the schematic's (0.109 mV). We sign off on the merged netlist, the pessimistic one and the kit's model of the drawn device.
-- **signoff extract returned the project's own netlist.** Once `extracted` is set on a cell, `signoff extract` copies that file instead of Magic's extraction. The Makefile takes Magic's extraction from a generated copy of the core's configuration without that key (build/extract/magic.toml), and declares the intermediate netlist secondary, because make had deleted it.
+- **signoff extract returned the project's own netlist.** Once `extracted` is set on a cell, `signoff extract` copies that file instead of Magic's extraction. The Makefile takes Magic's extraction from a generated copy of the configuration that lists the cell, without that key (build/extract/CONFIG.toml), and declares the intermediate netlist secondary, because make had deleted it.
 
 ## Start-up and idle
 
@@ -74,6 +74,7 @@ Each note is a failure met while building the channel and drawing its core, with
 - **The pedestal bench read a frame in which the bias was still settling.** With the clock at 25 ns, frame 1's bins came 0.3 to 1.4 mV off those of frame 2, because 10 uA takes about half a microsecond to charge the mirror gates, and reading frame 2 cost 2.4 CPU-minutes a run. A 100 uA start-up pulse on iref still left 0.64 mV at fast. The clock now starts at 600 ns and frame 1 is read: its bins lie within 0.03 mV of frame 2's (typical, extracted core), about the spread between runs of different start times.
 - **The droop bench read its bin without hold during bias start-up.** Frames are now ordered hold 20 first, then hold 0, and each readout window is checked against the valid edge within a quarter cycle, because valid rises 1.25 ns after its clock edge.
 - **The first sampling-instant bench mixed the top plate's charge into the island's.** top - isl after both plates float still carries about 4 % of the top plate's movement, because the island also sees its parasitic capacitance, which read as 280 ps. The bench now takes the island charge as isl - g top, with g from the same two periods. vcm (100 ohm, 10 pF) had not settled to the tracking current when the ramp started 3 ns ahead, so the ramp now starts before the switch closes. At the default reltol one mismatch sample's instants moved by up to 3.5 ps with the ramp's slope, and the bench runs at reltol 1e-4.
+- **The noise bench left out the reset share.** When rst opens, sum keeps the unity-gain reset's noise on its own capacitance, and the readout moves that charge onto the hold capacitor, so it reaches vout as Csum/C times the noise frozen on sum. Neither .noise run saw it: the tracking run reads the hold node and the readout run sets sum by a noiseless resistor. A third .noise run now closes rst alone and reads sum, and the bench scales it by the summing node's capacitance, measured at 1 GHz with every switch open (215 fF at typical, 238 fF at 10 MHz, where the amplifier's gain multiplies the reset switch's overlap), over the hold node's. It refuses a reset share below sqrt(kT Csum)/C, as it refuses a tracking share below kT/C. With the amplifier of that time the shares were 87.6, 90.8 and 156.8 uV at typical, 74.1, 76.2 and 135.9 uV at slow and 100.2, 108.3 and 181.9 uV at fast, so the sampled noise rose from 179.6, 154.8 and 207.7 to 201.3, 172.5 and 234.2 uV (`signoff sim signoff/molar_bins.toml noise`, extracted core and mux). The reset noise on sum is 230 uV at typical, about equal parts the reset switch's kT/Csum and the amplifier's own noise in unity gain.
 - **The core pedestal bench tracked bin 0 twice.** Its phase sources repeated every 8 cycles, so bin 0 tracked again before its hold was read. They are now single pulses over the second acquisition period, enough for a DC input.
 
 ## Model and logic benches
@@ -118,13 +119,13 @@ The sampled-noise stretch row is missed at every crossing, as at the locked corn
 
 These miss a target of the plan or of the design review. Every locked row is met, and only the sampled-noise stretch row is missed. Figures are from `.ci/run` on commit 659d9a1 unless a line names another run.
 
-- **Pedestal mean of the Q axis at fast.** Over 16 samples it is -0.392 mV against the 0.35 mV asked for (I -0.049 mV), and the drawn core alone gives -0.117 mV. The part that the channel adds has not been traced. One run points at frame 1 not being fully settled: with the step ceiling of the pedestal deck raised from 1 to 5 ns (typical, sample 1) bins 0 to 2 moved together by 0.26 mV and bin 3 not at all, so Q moved by 0.18 mV. The step ceiling stays at 1 ns. The sigma (0.184 mV) is far inside its 0.8 mV row.
+- **Pedestal mean of the Q axis at fast.** Over 16 samples it is -0.392 mV against the 0.35 mV asked for (I -0.049 mV), and the drawn core alone gives -0.117 mV. Most of what the channel adds is a pedestal that grows with the readout slot. After bin j is read, its output switch opens with the island switch, and its turn-off charge leaves the floating pair of plates about 100 mV below vcm (island 3 at 0.497 V after its read, model readout run at typical). An island k that is still to be read takes C_jk times that step through the drawn core's island-to-island capacitance (isl1 to isl3 1.41 fF, isl0 to isl1 0.91 fF, isl2 to isl3 0.85 fF, the others about 0.2 fF), so a later slot reads higher. Bin 3 has three read neighbours and bin 1 one, so Q = (x1 - x3)/sqrt 2 goes negative while I stays small. In the model's fifth readout run at typical (bin 3 read first at 0.8 V, then bins 0 to 2 at vcm), bins 1 and 2 read 0.44 and 0.18 mV above bin 0. Without the 15 cross-bin island capacitances of the extraction they read 0.03 mV above it, and without isl1 to isl3 alone bin 1 reads 0.15 mV above. A nominal pedestal run at fast gives bins at 0, +0.30, +0.11 and +1.02 mV from bin 0 in frame 1 and 0, +0.13, +0.22 and +0.59 mV in frame 2 (Q -0.51 and -0.32 mV), so frame 1 also carries up to 0.27 mV per bin of unsettled start-up at fast, against 0.03 mV at typical. That part is not traced further. The pedestal is fixed pattern per slot, which the rotation mode of the next step averages out. A lower island-to-island capacitance in the core, or an island switch that opens after the output switch, would remove it at the source. The sigma (0.184 mV) is far inside its 0.8 mV row.
 - **Sampled noise.** With every closed switch held on, the estimate is 179.6, 154.8 and 207.7 uV against the 150 uV stretch row, and the readout share (156.8, 135.9 and 181.9 uV) dominates it. The readout share is the amplifier's noise over the flip-around bandwidth, so meeting the row would need a slower readout loop or a quieter input pair.
 - **CPU of two benches.** A pedestal run takes 83 s on average against the plan's 60 s, because the frame alone is 87 clock cycles of the whole channel. A sampling-instant run takes 49 s against 12 s, because its instants need reltol 1e-4, and the model bench's sampling block run is the same deck (50 s of its 117 s). The whole CI took 220 CPU-minutes and 30.1 minutes on 8 cores, inside the 240 and 35 asked for. The run before it, on commit fcf1310, took 251 CPU-minutes and 34.5 minutes, with the noise bench's boost transients at 10 ps and the agreement bench running a warm-up frame. Under full load the same run takes up to 40 % longer than alone (a pedestal run 72 s alone and 103 s in that CI run), so the margin is thin.
 - **v(vcm) at the sampling instants.** The four values spread by 2.2 to 2.5 mV with the sine input, against the review's 50 uV. The spread is the tracking current C dvin/dt through the bench's 100 ohm on vcm, a delay of about 50 ps common to every bin that the mean lag contains.
 - **Tracking time constant.** On the drawn core tau is 234.5 ps at typical (`signoff sim ... tracking`, merged netlist on commit a8ddcd6) and about 396 ps at slow (per-finger extraction), against the plan's 150 and 200 ps. The mean lag is 1.01, 1.38 and 0.90 degree against 2.0.
 - **Oxide on switching edges.** In the bootstrapped cell the worst transient is VDD + 84 mV across M3's gate and drain at fast, because the boost capacitor's bottom plate undershoots to -0.08 V at turn-off. Settled voltages stay within VDD.
 - **Start-up.** After power-up the bias takes about half a microsecond to settle from the 10 uA reference, and the amplifier about 100 ns to come off the rail, so the first frame after rst_n is a warm-up in the function, phase, droop and power benches. The pedestal and agreement benches start their clock at 600 ns instead and read frame 1. signoff notes that the operating point of the whole-channel and sampling-instant benches converges only by ngspice's transient fallback, because the boost and hold nodes float at DC. These benches start from a supply ramp and measure only after a warm-up frame, a reset phase or a settled bias.
-- **Channel gain.** The gain from vin to vout is 0.980 to 0.983 over the corners (readout block runs of the model bench), so a 0.2 V amplitude reads as 0.196 V. It is common to every bin and does not move the phase.
+- **Channel gain.** The gain from vin to vout is 0.980 to 0.983 over the corners (readout block runs of the model bench), so a 0.2 V amplitude reads as 0.196 V. It is common to every bin and does not move the phase. Its cause is 9.08 fF of wiring between sum and vout in the drawn mux, where the reset switch's six source and drain fingers alternate. That capacitance holds no charge after the reset, and in the readout it takes C_sv (vout - vcm) from the island, so the gain is C/(C + C_sv) = 0.983 with the hold node's 546 fF. With that one capacitance removed from the extracted netlist, the model's first readout run at typical gives a gain of 0.998 instead of 0.980. The remaining 0.2 % is the loop gain of 57 to 59 dB. We leave the mux as drawn, because the loss is common to every bin.
 
 The frames after a phase step, 0.056 degree apart at fast on commit a8ddcd6, are now 0.009, 0.016 and 0.048 degree apart, inside the review's 0.05.
