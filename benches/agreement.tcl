@@ -6,18 +6,12 @@ set delay_deg 22.5
 proc main {} {
     global delay_deg
     blocks::start
-    set params [blocks::parameters]
+    set params [blocks::parameters 0]
 
     # TRANSISTORS
-    # The function bench's whole channel with the sequencer RTL in d_cosim, at the same delay. In
-    # place of its warm-up frame the clock starts once the bias has settled, as in the pedestal
-    # bench, and frame 1 is measured, which saves about a third of the channel's CPU.
+    # The function bench's whole channel with the sequencer RTL in d_cosim, at the same delay
     set body "[blocks::bench_circuit function.sp]\n[blocks::bench_control function.sp]"
     set body [blocks::replace $body {(22.5 - 90)} "($delay_deg - 90)"]
-    set body [blocks::replace $body {.param delay='tframe + 90*period} {.param delay='tframe + 10*period}]
-    set body [blocks::replace $body {frame2_start={tframe + 80*period}} {frame2_start={tframe}}]
-    set body [blocks::replace $body {tran 0.5n 1086n} {tran 0.5n 1161n}]
-    set body [blocks::replace $body {.control} ".param tclock=600n tramp=200n\n.control"]
     set body [blocks::replace $body {$ROOT} $blocks::root]
     blocks::simulate channel "molar-bins whole channel at one delay, against the model" $body
     set values [molar::read_values [file join $blocks::dir values.txt]]

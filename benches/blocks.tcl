@@ -449,14 +449,18 @@ print droop0_v droop1_v droop2_v droop3_v > hold.values
 }
 
 # PARAMETERS
-# Runs every block run and writes the model's parameter file; returns its path
-proc blocks::parameters {} {
+# Runs every block run and writes the model's parameter file; returns its path. A noiseless model,
+# to set against a transient run, which is noiseless too, needs no noise run.
+proc blocks::parameters {{noisy 1}} {
     variable dir
     variable vcm
     global env
 
     set sampling [sampling]
-    set noise [noise]
+    set noise_uv 0.0
+    if {$noisy} {
+        set noise_uv [molar::value [noise] sampled_noise_uv]
+    }
     set readout [readout]
     set followed {}
     foreach k {0 1 2 3} {
@@ -495,7 +499,7 @@ proc blocks::parameters {} {
         lappend lines [format "carry%d_ratio %.8f" $k [lindex [dict get $readout carry] $k]]
     }
     lappend lines [format "droop_mv_per_us %.6f" [expr {1e3*$droop}]] \
-        [format "noise_uv %.4f" [molar::value $noise sampled_noise_uv]] \
+        [format "noise_uv %.4f" $noise_uv] \
         "seed $seed" \
         [format "# readout fit: worst residual %.4f mV" [expr {1e3*[dict get $readout residual_v]}]] \
         "# bin gains [lmap value [dict get $readout gains] {format %.6f $value}]"
