@@ -2,6 +2,7 @@ set out build/layout
 set dev_dir $out/dev/$top
 file mkdir $out $dev_dir
 set grid 0.005
+set extblock_hints {}
 
 # HELPERS
 proc snap {x} {
@@ -56,6 +57,9 @@ proc device {type name x y params} {
     close $fh
     set unit 0.01
     if {[regexp {magscale 1 2} $text]} {set unit 0.005}
+    # a device drawn without a guard ring has no fixed outline, and Magic
+    # then places its drawn extent
+    set extent {}
     foreach line [split $text "\n"] {
         if {[regexp {^<< (\S+) >>} $line -> section]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
@@ -63,8 +67,17 @@ proc device {type name x y params} {
                 ndiffc - pdiffc {lappend stripes [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]}
                 polycont {lappend gates [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]}
             }
+            if {$section ne "checkpaint"} {
+                if {$extent eq ""} {set extent [list $x1 $y1 $x2 $y2]}
+                lassign $extent ex1 ey1 ex2 ey2
+                set extent [list [expr {min($ex1, $x1)}] [expr {min($ey1, $y1)}] \
+                    [expr {max($ex2, $x2)}] [expr {max($ey2, $y2)}]]
+            }
         }
         regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> bx1 by1 bx2 by2
+    }
+    if {![info exists bx1]} {
+        lassign $extent bx1 by1 bx2 by2
     }
     set toum [list apply {{x0 u0 u unit} {expr {$x0 + ($u - $u0) * $unit}}}]
     set result [dict create]
@@ -102,9 +115,63 @@ proc span_add {var net x} {
     }
 }
 
+# Stripe and gate nets of one diffusion that holds several devices finger by
+# finger. sequence names each finger's device, with "dummy" at the ends, and
+# nets gives each device's drain, gate and source. Neighbouring devices share
+# a source stripe. A dummy has every terminal on the stripe beside it, so that
+# LVS drops it.
+proc finger_nets {sequence nets} {
+    set active [lsearch -all -not -exact $sequence dummy]
+    set first [lindex $active 0]
+    set last [lindex $active end]
+    if {"dummy" in [lrange $sequence $first $last]} {
+        error "finger_nets: dummies only at the ends of $sequence"
+    }
+
+    # runs of one device, each fixed at a source where it meets another
+    set stripes [lrepeat [expr {[llength $sequence] + 1}] ""]
+    set i $first
+    while {$i <= $last} {
+        set device [lindex $sequence $i]
+        lassign [dict get $nets $device] drain gate source
+        set j $i
+        while {$j < $last && [lindex $sequence [expr {$j + 1}]] eq $device} {incr j}
+        set fingers [expr {$j - $i + 1}]
+        if {$i > $first && $j < $last && $fingers % 2} {
+            error "finger_nets: $device has an odd run of $fingers fingers between other devices"
+        }
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set from_source [expr {$i == $first && $j < $last ? $fingers - $k : $k}]
+            set net [expr {$from_source % 2 ? $drain : $source}]
+            set old [lindex $stripes [expr {$i + $k}]]
+            if {$old ne "" && $old ne $net} {
+                error "finger_nets: stripe [expr {$i + $k}] is both $old and $net"
+            }
+            lset stripes [expr {$i + $k}] $net
+        }
+        set i [expr {$j + 1}]
+    }
+    for {set k 0} {$k < $first} {incr k} {
+        lset stripes $k [lindex $stripes $first]
+    }
+    for {set k [expr {$last + 2}]} {$k < [llength $stripes]} {incr k} {
+        lset stripes $k [lindex $stripes [expr {$last + 1}]]
+    }
+    set gates {}
+    foreach device $sequence stripe [lrange $stripes 0 end-1] {
+        if {$device eq "dummy"} {
+            lappend gates $stripe
+        } else {
+            lappend gates [lindex [dict get $nets $device] 1]
+        }
+    }
+    return [list $stripes $gates]
+}
+
 # upper and lower list the tracks from the devices outward; "-" leaves a slot
 # empty, "vss:out" is a vss shield as long as out. landed nets reach the left
-# end, right_nets the right end.
+# end, right_nets the right end. A device whose drain is a list names every
+# stripe, and one whose gate is a list names every finger's gate.
 proc draw_row {cell devices upper lower landed right_nets} {
     global track_pitch track_w
     load $cell
@@ -119,7 +186,8 @@ proc draw_row {cell devices upper lower landed right_nets} {
         if {$previous eq "pmos" || [string match *pmos $type]} {set gap 2.0}
         if {$previous eq "pmos" && [string match *pmos $type] && $b ne $previous_bulk} {set gap 3.0}
         set x [expr {$x + $gap}]
-        set params [list w $w l $l nf $nf m 1 guard 1 topc 0 botc 1 conn_gates 1 \
+        set joined [expr {[llength $g] == 1}]
+        set params [list w $w l $l nf $nf m 1 guard 1 topc 0 botc 1 conn_gates $joined \
             gate_to_polycont 0.35 set_y_to_guard 0.55]
         set dev [device $type $name $x 0 $params]
         lassign [dict get $dev box] x1 y1 x2 y2
@@ -161,17 +229,27 @@ proc draw_row {cell devices upper lower landed right_nets} {
         set k 0
         foreach st [dict get $dev stripes] {
             lassign $st sx sy1 sy2
-            set net [expr {$k % 2 == 0 ? $d : $s}]
+            if {[llength $d] > 1} {
+                set net [lindex $d $k]
+            } else {
+                set net [expr {$k % 2 == 0 ? $d : $s}]
+            }
             vwire metal2 $sx [expr {($sy1 + $sy2) / 2.0}] $up($net) 0.2
             cut via2 $sx $up($net)
             span_add upper_span $net $sx
             incr k
         }
-        lassign [lindex [dict get $dev gates] 0] gx gy
+        set contacts [dict get $dev gates]
+        if {[llength $g] == 1} {
+            set contacts [lrange $contacts 0 0]
+        }
+        foreach contact $contacts net $g {
+            lassign $contact gx gy
+            vwire metal2 $gx $gy $low($net) 0.2
+            cut via2 $gx $low($net)
+            span_add lower_span $net $gx
+        }
         lassign [dict get $dev box] bx1 by1 bx2 by2
-        vwire metal2 $gx $gy $low($g) 0.2
-        cut via2 $gx $low($g)
-        span_add lower_span $g $gx
         cut via1 $bx1 $by1 0.3
         vwire metal2 $bx1 $by1 $low($b) 0.3
         cut via2 $bx1 $low($b)
@@ -259,9 +337,9 @@ proc draw_row {cell devices upper lower landed right_nets} {
     return [dict create tracks $tracks land $land right $right bbox $bbox]
 }
 
-# PLACEMENT OF ROTATED CELLS
-# Orientation 270 turns the cell's right end up, 90 turns it down; Magic puts
-# the rotated outline's lower left on the box.
+# PLACEMENT OF ROW CELLS
+# Orientation 270 turns the cell's right end up, 90 turns it down, and 0
+# leaves it as drawn; Magic puts the outline's lower left on the box.
 proc place {cell info name orient x0 y0} {
     box values [snap $x0]um [snap $y0]um [snap $x0]um [snap $y0]um
     getcell $cell $orient
@@ -274,8 +352,9 @@ proc at {inst x y} {
     lassign [dict get $inst bbox] xl yl xh yh
     set x0 [dict get $inst x0]
     set y0 [dict get $inst y0]
-    if {[dict get $inst orient] eq "270"} {
-        return [list [expr {$x0 + $yh - $y}] [expr {$y0 + $x - $xl}]]
+    switch [dict get $inst orient] {
+        0 {return [list [expr {$x0 + $x - $xl}] [expr {$y0 + $y - $yl}]]}
+        270 {return [list [expr {$x0 + $yh - $y}] [expr {$y0 + $x - $xl}]]}
     }
     return [list [expr {$x0 + $y - $yl}] [expr {$y0 + $xh - $x}]]
 }
@@ -308,6 +387,22 @@ proc top_port {name layer x y} {
     box values [snap [expr {$x - 0.15}]]um [snap [expr {$y - 0.15}]]um [snap [expr {$x + 0.15}]]um [snap [expr {$y + 0.15}]]um
     label $name FreeSans 0.3um 0 0 0 c $layer
     port make
+}
+
+# EXTBlock over a generated poly resistor centred on (x, y), which Magic's
+# GDS output leaves out. It covers the body, the contact heads (0.43 um) and
+# 0.18 um around them, and goes into the mask hints of the cell being drawn,
+# which must be the script's top cell.
+proc extblock {x y w l} {
+    set hw [expr {$w / 2.0 + 0.18}]
+    set hl [expr {$l / 2.0 + 0.61}]
+    foreach v [list [expr {$x - $hw}] [expr {$y - $hl}] [expr {$x + $hw}] [expr {$y + $hl}]] {
+        lappend ::extblock_hints [snap $v]
+    }
+    set previous [units]
+    units microns
+    property MASKHINTS_EXTBLOCK $::extblock_hints
+    units {*}$previous
 }
 
 # vias from a Metal3 track up to Metal5 or TopMetal1, with their landing pads
