@@ -33,7 +33,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-LAYOUTS := sampler_core readout_mux bias
+LAYOUTS := sampler_core readout_mux bias ota
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
@@ -53,6 +53,7 @@ extract: $(LAYOUTS:%=build/extracted_merged/%.spice)
 CONFIG_OF_sampler_core := sampler_core
 CONFIG_OF_readout_mux := sampler_core
 CONFIG_OF_bias := bias
+CONFIG_OF_ota := ota
 
 build/extract/%.toml: signoff/%.toml
 	@mkdir -p $(@D)
