@@ -11,7 +11,7 @@ STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 CONFIG := signoff/molar_bins.toml
-CORE_CONFIG := signoff/sampler_core.toml
+BLOCK_CONFIGS := signoff/sampler_core.toml signoff/bias.toml signoff/ota.toml
 
 .PHONY: all build netlist sequencer layout extract picture plots flow check-tcl check-sequencer check-model test signoff review crossed setup clean
 
@@ -128,13 +128,13 @@ check-sequencer: build/seq/sequencer_tb.vvp build/seq/sequencer_gates_tb.vvp
 	vvp -n build/seq/sequencer_gates_tb.vvp
 
 signoff: build
-	signoff run $(CORE_CONFIG)
+	for config in $(BLOCK_CONFIGS); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)
 
 test: build
 	@mkdir -p build
 	$(MAKE) check-tcl check-sequencer check-model
-	signoff run $(CORE_CONFIG)
+	for config in $(BLOCK_CONFIGS); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)
 	$(MAKE) plots RUN_NAME="this make test run" OUT=build/plots
 	@echo "signoff/pending:"
