@@ -33,7 +33,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-LAYOUTS := sampler_core readout_mux
+LAYOUTS := sampler_core readout_mux phase_gen
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
@@ -52,10 +52,11 @@ extract: $(LAYOUTS:%=build/extracted_merged/%.spice)
 
 CONFIG_OF_sampler_core := sampler_core
 CONFIG_OF_readout_mux := sampler_core
+CONFIG_OF_phase_gen := phase_gen
 
 build/extract/%.toml: signoff/%.toml
 	@mkdir -p $(@D)
-	{ echo 'kind = "analog"'; echo 'kit = "$(PDK)"'; sed -e '/^include/d' -e '/^extracted/d' $<; } > $@
+	{ echo 'kind = "analog"'; echo 'kit = "$(PDK)"'; sed -e '/^kind/d' -e '/^kit/d' -e '/^include/d' -e '/^extracted/d' $<; } > $@
 
 .SECONDEXPANSION:
 build/extract/%.spice: build/layout/%.gds build/extract/$$(CONFIG_OF_$$*).toml $(NETLISTS) spice/sampler_core.spice

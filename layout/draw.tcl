@@ -162,6 +162,11 @@ proc draw_row {cell devices upper lower landed right_nets} {
         foreach st [dict get $dev stripes] {
             lassign $st sx sy1 sy2
             set net [expr {$k % 2 == 0 ? $d : $s}]
+            # On a device under 0.5 um wide the generator's contact pad is
+            # below the kit's Metal1 area (M1.d), so it is lengthened upward.
+            if {$sy2 - $sy1 < 0.3} {
+                rect metal1 [expr {$sx - 0.15}] [expr {$sy1 - 0.025}] [expr {$sx + 0.15}] [expr {$sy1 + 0.305}]
+            }
             vwire metal2 $sx [expr {($sy1 + $sy2) / 2.0}] $up($net) 0.2
             cut via2 $sx $up($net)
             span_add upper_span $net $sx

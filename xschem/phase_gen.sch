@@ -50,8 +50,8 @@ C {opin.sym} -900 660 0 0 {name=p43 lab=rst}
 T {CLOCK BUFFERS} -500 -680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -600 0 0 {name=M1
 l=0.13u
-w=3u
-ng=1
+w=12u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -60,11 +60,11 @@ C {lab_pin.sym} -480 -570 0 1 {name=l44 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} -520 -600 0 0 {name=l45 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -480 -630 0 1 {name=l46 sig_type=std_logic lab=vdd_d}
 C {lab_pin.sym} -480 -600 0 1 {name=l47 sig_type=std_logic lab=vdd_d}
-T {clkb for the nine edge gates} -410 -610 0 0 0.2 0.2 {}
+T {clkb for all 13 gates and 150 fF of drawn wire} -410 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 -500 0 0 {name=M2
 l=0.13u
-w=1.5u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -75,8 +75,8 @@ C {lab_pin.sym} -480 -470 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -480 -500 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -350 0 0 {name=M3
 l=0.13u
-w=3u
-ng=1
+w=12u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -85,11 +85,11 @@ C {lab_pin.sym} -480 -320 0 1 {name=l52 sig_type=std_logic lab=clk_int}
 C {lab_pin.sym} -520 -350 0 0 {name=l53 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} -480 -380 0 1 {name=l54 sig_type=std_logic lab=vdd_d}
 C {lab_pin.sym} -480 -350 0 1 {name=l55 sig_type=std_logic lab=vdd_d}
-T {clk_int for all 13 gates} -410 -360 0 0 0.2 0.2 {}
+T {clk_int for the nine edge gates and 100 fF of drawn wire} -410 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 -250 0 0 {name=M4
 l=0.13u
-w=1.5u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -123,26 +123,6 @@ C {lab_pin.sym} -480 -30 0 1 {name=l64 sig_type=std_logic lab=clk_buf}
 C {lab_pin.sym} -520 0 0 0 {name=l65 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} -480 30 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -480 0 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {ESTIMATED WIRE} -500 120 0 0 0.3 0.3 {}
-C {capa.sym} -500 200 0 0 {name=C1
-m=1
-value=5f
-}
-C {lab_pin.sym} -500 170 0 1 {name=l68 sig_type=std_logic lab=clk}
-C {lab_pin.sym} -500 230 0 1 {name=l69 sig_type=std_logic lab=vss}
-T {estimated wire, until drawn} -480 190 0 0 0.2 0.2 {}
-C {capa.sym} -400 200 0 0 {name=C2
-m=1
-value=10f
-}
-C {lab_pin.sym} -400 170 0 1 {name=l70 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} -400 230 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {capa.sym} -300 200 0 0 {name=C3
-m=1
-value=10f
-}
-C {lab_pin.sym} -300 170 0 1 {name=l72 sig_type=std_logic lab=clk_int}
-C {lab_pin.sym} -300 230 0 1 {name=l73 sig_type=std_logic lab=vss}
 T {BOTTOM-PLATE LINES} 0 -680 0 0 0.3 0.3 {}
 T {These gates take the pin clock directly to keep the sampling edge to one gate.} 0 -660 0 0 0.2 0.2 {}
 C {sample_gate.sym} 0 -550 0 0 {name=xphb0}
