@@ -33,10 +33,10 @@ set sample_devices {
 }
 
 set edge_devices {
-    M3  sg13_lv_pmos 1   0.13 1 a2   lo   vdd vdd
-    M4  sg13_lv_pmos 1   0.13 1 y    clk  a2  vdd
-    M5  sg13_lv_pmos 1   0.13 1 a3   hi   vdd vdd
-    M6  sg13_lv_pmos 1   0.13 1 y    clkb a3  vdd
+    M3  sg13_lv_pmos 2   0.13 1 a2   lo   vdd vdd
+    M4  sg13_lv_pmos 2   0.13 1 y    clk  a2  vdd
+    M5  sg13_lv_pmos 2   0.13 1 a3   hi   vdd vdd
+    M6  sg13_lv_pmos 2   0.13 1 y    clkb a3  vdd
     M7  sg13_lv_nmos 1   0.13 1 y    clkb b1  vss
     M8  sg13_lv_nmos 1   0.13 1 b1   lo   vss vss
     M9  sg13_lv_nmos 1   0.13 1 y    clk  b2  vss
@@ -65,7 +65,7 @@ set sample [draw_row sample_gate $sample_devices \
     {line b3 a2 vss vdd a1 a3 b1 b2 lon hin} {clk vss clkb vdd hin lon lo hi} \
     {vdd vss lo hi clk clkb} {line}]
 set edge [draw_row edge_gate $edge_devices \
-    {line y vss vdd a1 a2 a3 b1 b2 b3} {clk vss clkb vdd y lo hi} \
+    {y line a2 a3 b1 b2 a1 b3 vss vdd} {clk vss clkb vdd y lo hi} \
     {vdd vss lo hi clk clkb} {line}]
 set buffer [draw_row clock_buffer $buffer_devices \
     {clkb vss clk_int vdd clk_buf} {clk vss clkb vdd} \

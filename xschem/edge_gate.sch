@@ -39,7 +39,7 @@ C {lab_pin.sym} 20 -330 0 1 {name=l14 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 20 -300 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M3
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -52,7 +52,7 @@ C {lab_pin.sym} 20 -150 0 1 {name=l19 sig_type=std_logic lab=vdd}
 T {line falls on clk falling} 90 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -50 0 0 {name=M4
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -62,10 +62,10 @@ C {lab_pin.sym} 20 -20 0 1 {name=l20 sig_type=std_logic lab=y}
 C {lab_pin.sym} -20 -50 0 0 {name=l21 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 -80 0 1 {name=l22 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 20 -50 0 1 {name=l23 sig_type=std_logic lab=vdd}
-T {lines settle within 1.1 ns at ss} 90 -60 0 0 0.2 0.2 {}
+T {lines settle within 1.2 ns at ss with the drawn wire} 90 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=M5
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -78,7 +78,7 @@ C {lab_pin.sym} 20 100 0 1 {name=l27 sig_type=std_logic lab=vdd}
 T {line falls on clk rising} 90 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M6
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
