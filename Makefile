@@ -12,6 +12,7 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 CONFIG := signoff/molar_bins.toml
 CORE_CONFIG := signoff/sampler_core.toml
+GEN_CONFIG := signoff/phase_gen.toml
 
 .PHONY: all build netlist sequencer layout extract picture plots flow check-tcl check-sequencer check-model test signoff review crossed setup clean
 
@@ -128,12 +129,14 @@ check-sequencer: build/seq/sequencer_tb.vvp build/seq/sequencer_gates_tb.vvp
 
 signoff: build
 	signoff run $(CORE_CONFIG)
+	signoff run $(GEN_CONFIG)
 	signoff run $(CONFIG)
 
 test: build
 	@mkdir -p build
 	$(MAKE) check-tcl check-sequencer check-model
 	signoff run $(CORE_CONFIG)
+	signoff run $(GEN_CONFIG)
 	signoff run $(CONFIG)
 	$(MAKE) plots RUN_NAME="this make test run" OUT=build/plots
 	@echo "signoff/pending:"
