@@ -60,7 +60,7 @@ C {lab_pin.sym} -480 -570 0 1 {name=l44 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} -520 -600 0 0 {name=l45 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -480 -630 0 1 {name=l46 sig_type=std_logic lab=vdd_d}
 C {lab_pin.sym} -480 -600 0 1 {name=l47 sig_type=std_logic lab=vdd_d}
-T {clkb for all 13 gates and 150 fF of drawn wire} -410 -610 0 0 0.2 0.2 {}
+T {clkb for all 13 gates and 125 fF of drawn wire} -410 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 -500 0 0 {name=M2
 l=0.13u
 w=6u
@@ -85,7 +85,7 @@ C {lab_pin.sym} -480 -320 0 1 {name=l52 sig_type=std_logic lab=clk_int}
 C {lab_pin.sym} -520 -350 0 0 {name=l53 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} -480 -380 0 1 {name=l54 sig_type=std_logic lab=vdd_d}
 C {lab_pin.sym} -480 -350 0 1 {name=l55 sig_type=std_logic lab=vdd_d}
-T {clk_int for the nine edge gates and 100 fF of drawn wire} -410 -360 0 0 0.2 0.2 {}
+T {clk_int for the nine edge gates and 86 fF of drawn wire} -410 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 -250 0 0 {name=M4
 l=0.13u
 w=6u
