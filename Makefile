@@ -11,7 +11,7 @@ STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 CONFIG := signoff/molar_bins.toml
-BLOCK_CONFIGS := signoff/sampler_core.toml signoff/bias.toml signoff/ota.toml
+BLOCK_CONFIGS := signoff/sampler_core.toml signoff/bias.toml signoff/ota.toml signoff/phase_gen.toml
 
 .PHONY: all build netlist sequencer layout extract picture plots flow check-tcl check-sequencer check-model test signoff review crossed setup clean
 
@@ -33,7 +33,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-LAYOUTS := sampler_core readout_mux bias ota
+LAYOUTS := sampler_core readout_mux bias ota phase_gen
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
@@ -54,6 +54,7 @@ CONFIG_OF_sampler_core := sampler_core
 CONFIG_OF_readout_mux := sampler_core
 CONFIG_OF_bias := bias
 CONFIG_OF_ota := ota
+CONFIG_OF_phase_gen := phase_gen
 
 build/extract/%.toml: signoff/%.toml
 	@mkdir -p $(@D)
