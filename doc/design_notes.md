@@ -39,6 +39,15 @@ Each note is a failure met while building the channel and drawing its core, with
 - **The readout mux's estimated loads were low.** Drawn, sum carries 37 fF (estimate 20 fF), vout 72 fF (50 fF) and each rd line about 50 fF (10 fF). The reset margin and spread above hold with the drawn mux in the channel.
 - **Smaller slips.** A Metal5 shield wider than 30 um broke the slit rule and is split into strips. A shield link beside an island's via stack shorted the island to vss in LVS. The mux's lower vss line landed on the switches' output metal and shorted vss to sum and vout. TopMetal1 strips reached the array's dummy row (TM1.b). Each was moved.
 - **Magic's extraction split every finger into a device of its own.** The core's 128 devices became 256 and the channel's transistor benches cost 60 % more (the function bench at fast 206 CPU-seconds against 126 on the schematic). Merging the parallel fingers of the same netlist brought it to 121 s. The project now writes its own extraction of the drawn blocks, with each multi-finger device as one instance of the schematic's width and finger count and the drawn junction areas summed onto it. Copies with m would have shared one mismatch draw sized for one finger. The function bench at fast then takes 137 CPU-seconds. Two kit rules make the merged netlist differ from the one with a device per finger. The kit divides the outer fringe capacitance by ng, so a merged 12 um switch has about 2 fF less gate overlap on each side, the driver delay is 7 ps shorter and the bins sit 12 mV lower at fast (common to every bin). The kit also draws the channel length once per instance, so a merged device keeps one finger's length mismatch, and the core's pedestal sigma is 2.6 to 3 times that of the per-finger netlist (I at typical 0.143 against 0.055 mV), close to the schematic's (0.109 mV). We sign off on the merged netlist, the pessimistic one and the kit's model of the drawn device.
+- **Magic's GDS of the bias had no EXTBlock,** so LVS saw no rppd device. layout/draw.tcl writes the layer over each resistor body in the top cell.
+- **A dummy was counted as a transistor.** A dummy beside the bias's reference device, tied to iref with its gate on vss, made the device count 2 against 1. Every dummy now has all its terminals on the stripe beside it, which LVS drops. The amplifier's pair is drawn in finger pairs so that its dummies sit on the tail, and the sink runs are even so that theirs sit on vss.
+- **The route onto the bias's filter capacitor broke MIM.e and TM1.b.** A TopMetal1 strap onto C0's top plate came within 0.6 um of the MIM and 1.64 um of its neighbour. It now runs on TopMetal2 from a via stack 2.6 um clear of the plate.
+- **The rsil guard ring broke EXTB.c** in four places, with EXTBlock 0.31 um from pSD. Rz is drawn without a guard ring.
+- **Rz could not be drawn at its schematic length.** Magic extracted a snake of rsil as one device of the total length with both ends on one net, so Rz is five straight 28 um segments joined on Metal2. Each joint adds two end resistances, and shortening the segments to make up for them failed LVS, which compares the merged length within 1 %. Rz is therefore 1974.6 ohm against the schematic's 1902.6 ohm at typical (+3.8 %), and every figure of the extracted amplifier includes it.
+- **phase_gen's clock buffers were too weak for the drawn wire.** With the schematic's 3 and 1.5 um inverters, clk to phi0 took 1025 ps with five glitches in the edges bench, and clkb and clk_int ran side by side with 58 fF of coupling, doubled because they switch against each other. Supply tracks and buses now lie between all clock wires, and M1 to M4 are four times larger: clk to phi0 is 419 ps at typical with no glitch at any corner.
+- **168 DRC errors on narrow devices.** The generator leaves 0.063 um2 of Metal1 on the contacts of 0.15 and 0.3 um devices, below the kit's 0.09 um2 (M1.d). The row generator lengthens those pads.
+- **A read line was too slow at slow.** rd0 reached 10 % 1.28 ns after its clock edge, past the edges bench's 1.2 ns window, because the edge gate's internal node y carried 20 fF of wire. y now takes the innermost track (16.6 fF) and the pull-up pairs M3 to M6 are 2 um.
+- **The drawn phase_gen moved every instant and cost CPU.** Its clk and phb wiring delays the phb edge at the core's input by about 14 ps (bin 0's instant -132.3 ps against -146.0 ps at typical), alike for every bin: the systematic skew is 0.230 ps against 0.251 ps. The wire on clkb and clk_int costs 17 % more timepoints in the sampling-instant deck at the same cost per point, and the larger clock buffers raise vdd_d's share of the power from 0.181 to 0.243 mW at typical (`signoff sim ... power --corner typical`).
 - **signoff extract returned the project's own netlist.** Once `extracted` is set on a cell, `signoff extract` copies that file instead of Magic's extraction. The Makefile takes Magic's extraction from a generated copy of the configuration that lists the cell, without that key (build/extract/CONFIG.toml), and declares the intermediate netlist secondary, because make had deleted it.
 
 ## Start-up and idle
