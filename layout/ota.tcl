@@ -4,12 +4,12 @@ source layout/draw.tcl
 # SIZES
 # As in the schematic, widths in total over the fingers of one device.
 set size [dict create \
-    pair_w 60 pair_l 1 pair_fingers 8 \
-    mirror_w 10 mirror_l 0.5 mirror_fingers 2 \
-    unit_w 8 unit_l 4 tail_units 4 sink_units 14 \
-    m6_w 100 m6_l 0.5 m6_fingers 10 \
-    rz_w 0.5 rz_l 140 \
-    cc_side 28 cc_units 1]
+    pair_w 40 pair_l 0.25 pair_fingers 8 \
+    mirror_w 12 mirror_l 1 mirror_fingers 2 \
+    unit_w 8 unit_l 4 tail_units 8 sink_units 17 \
+    m6_w 50 m6_l 0.5 m6_fingers 5 \
+    rz_w 0.5 rz_l 90 \
+    cc_side 26.9 cc_units 2]
 dict with size {}
 
 # gate tracks of a row, the bulk's outermost
