@@ -19,6 +19,15 @@ Each note is a failure met while building the channel and drawing its core, with
 
 - **The reset loop rang, and each bin leaked into the next slot's reset.** In unity-gain reset the amplifier had 55.8, 54.7 and 52.6 degrees of margin, and v(sum) - v(vcm) before rst opened spread by 1.1, 0.5 and 4.0 mV over the four slots. When rst closes, vout still holds the previous bin, so sum jumps by up to 220 mV. The amplifier slewed for about 8 ns and then rang with a period near 10 ns, and 23 ns later the residual still followed the previous bin (8.5 mV after the highest bin against 4.4 to 4.9 mV after the others, at fast). M6's 0.8 pF of gate and the 20/1 um mirror both put poles near 90 MHz, and the rppd nulling resistor moved against 1/gm of M6 over the corners: lowest at fast, where the loop rang, and highest at slow, where it left a doublet with a 5 ns tail. No rppd value served both ends. M6 is now 100/0.5 um, the mirror 10/0.5 um, Cc 1.2 pF, and Rz 1.9 kohm of rsil, which rises with temperature as 1/gm of M6 does. At the same 188 uA the reset margin is 71.8, 72.9 and 69.1 degrees and the flip-around margin 77.4, 77.7 and 75.8 (`signoff sim ... loop`), and the spread is 0.086, 0.034 and 0.072 mV (`signoff sim ... function`, schematic core), 0.0722 mV at fast with reltol halved. DC gain fell to 57 to 59 dB, which is common to every bin.
 
+- **A quieter amplifier could not meet the sampled-noise stretch row at fast.** With the reset share counted, the estimate was 201.3, 172.5 and 234.2 uV. The readout share goes as kT/(beta Cc), so Cc and the first-stage current were raised together, the input pair was made short and narrow (sum's capacitance from 215 to about 90 fF, which also shrinks the reset share), and the mirror was made long, so that its gm sits well below the pair's. Three attempts were recorded, each with its loop margins, the reset spread at every corner and the noise at fast from the noise bench on parameterised copies of the amplifier:
+  - 329 uA in the amplifier, Cc 2.4 pF, pair 30/0.25 um, mirror 12/1 um, M6 50/0.5 um, Rz 70 um: 165.4 uV at fast (reset 43.0, readout 124.4), margins at least 67 degrees, spread up to 0.32 mV at fast.
+  - 329 uA, Cc 2.65 pF, pair 40/0.2 um, Rz 75 um: 166.8 uV at fast, margins at least 75 degrees, spread at most 0.13 mV. Neither of these fits the power row once the drawn phase_gen had raised vdd_d's share by 62 uW: about 0.66 mW against 0.6.
+  - 258 uA (8 tail and 17 sink units), Cc 2.2 pF in two units, pair 40/0.25 um, mirror 12/1 um, M6 50/0.5 um, Rz 90 um, the chosen one. Drawn and extracted it gives 148.2, 128.9 and 171.3 uV at typical, slow and fast (readout share 113.0, 100.1 and 131.0 uV, reset share 39.2, 33.4 and 46.1 uV), loop margins of 77.2, 77.5 and 75.0 degrees in flip-around and 76.0, 76.9 and 72.9 in reset, and a reset spread of 0.170, 0.138 and 0.071 mV (`signoff sim signoff/molar_bins.toml noise`, `loop`, `function`).
+
+  The stretch row is therefore met at typical and slow and missed at fast, where the tracking share alone is kT/C of 496 fF at 85 C (100.2 uV) and leaves 112 uV for the other two. Getting the readout share from 131 to about 100 uV would take about 1.7 times the Cc with the first-stage current raised with it, about 60 uA more than the power row leaves. DC gain fell from 57 to 59 dB to about 51.5 dB, a gain error common to every bin.
+- **The short input pair broke M1.b.** At L = 0.2 um the generator's gate contact pads of neighbouring fingers came 0.15 um apart against 0.18 um. The pair is drawn at L = 0.25 um, which costs 0.9 uV at typical.
+- **The larger mirror load slowed the bias's start.** With 25 units of 8/4 um on nbias the bias comes within 1 % of its current 548 to 610 ns after the supply ramp (`signoff sim signoff/bias.toml bias_out`), against 437 to 481 ns before. The benches that start their clock at 600 ns read their first bins about 200 ns later.
+
 ## Switches and sampler
 
 - **The boost capacitor was a diode.** The MOS capacitor's pins were in the wrong order for the kit subcircuit (d g s b). The gate reached only in + 0.5 V. With the gate on ct and drain, source and body on cb, Vgs is 0.97 V at slow.
