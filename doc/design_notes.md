@@ -133,6 +133,8 @@ Every loop margin holds 55 degrees, every switch its on-resistance target, and n
 
 The sampled-noise stretch row is missed at every crossing, as at the locked corners.
 
+With the quieter amplifier and every block drawn, the noise and loop benches were run again at the seven crossings (`signoff sim build/crossed.toml noise loop --corner ... -j 2`, 185 CPU-seconds). Both margins hold at least 66.98 and 64.08 degrees, both at ff, 1.32 V, -40 C. The sampled noise is 159.1 uV at ss, 1.08 V, 85 C, 169.2 uV at ff, 1.08 V, 85 C, 138.6 uV with slow MOS and fast passives, 161.8 uV with fast MOS and slow passives, 132.7 uV at sf and 162.7 uV at fs, so the stretch row is met only where the tracking share is small (cold, or fast passives). At ff, 1.32 V, -40 C the tracking share is 80.53 uV against kT/C of 80.54 uV, and the bench again prints no figure.
+
 ## Open points
 
 These miss a target of the plan or of the design review. Every locked row is met, and only the sampled-noise stretch row is missed. Figures are from `.ci/run` on commit 659d9a1 unless a line names another run.
