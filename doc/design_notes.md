@@ -19,12 +19,13 @@ Each note is a failure met while building the channel and drawing its core, with
 
 - **The reset loop rang, and each bin leaked into the next slot's reset.** In unity-gain reset the amplifier had 55.8, 54.7 and 52.6 degrees of margin, and v(sum) - v(vcm) before rst opened spread by 1.1, 0.5 and 4.0 mV over the four slots. When rst closes, vout still holds the previous bin, so sum jumps by up to 220 mV. The amplifier slewed for about 8 ns and then rang with a period near 10 ns, and 23 ns later the residual still followed the previous bin (8.5 mV after the highest bin against 4.4 to 4.9 mV after the others, at fast). M6's 0.8 pF of gate and the 20/1 um mirror both put poles near 90 MHz, and the rppd nulling resistor moved against 1/gm of M6 over the corners: lowest at fast, where the loop rang, and highest at slow, where it left a doublet with a 5 ns tail. No rppd value served both ends. M6 is now 100/0.5 um, the mirror 10/0.5 um, Cc 1.2 pF, and Rz 1.9 kohm of rsil, which rises with temperature as 1/gm of M6 does. At the same 188 uA the reset margin is 71.8, 72.9 and 69.1 degrees and the flip-around margin 77.4, 77.7 and 75.8 (`signoff sim ... loop`), and the spread is 0.086, 0.034 and 0.072 mV (`signoff sim ... function`, schematic core), 0.0722 mV at fast with reltol halved. DC gain fell to 57 to 59 dB, which is common to every bin.
 
-- **A quieter amplifier could not meet the sampled-noise stretch row at fast.** With the reset share counted, the estimate was 201.3, 172.5 and 234.2 uV. The readout share goes as kT/(beta Cc), so Cc and the first-stage current were raised together, the input pair was made short and narrow (sum's capacitance from 215 to about 90 fF, which also shrinks the reset share), and the mirror was made long, so that its gm sits well below the pair's. Three attempts were recorded, each with its loop margins, the reset spread at every corner and the noise at fast from the noise bench on parameterised copies of the amplifier:
-  - 329 uA in the amplifier, Cc 2.4 pF, pair 30/0.25 um, mirror 12/1 um, M6 50/0.5 um, Rz 70 um: 165.4 uV at fast (reset 43.0, readout 124.4), margins at least 67 degrees, spread up to 0.32 mV at fast.
-  - 329 uA, Cc 2.65 pF, pair 40/0.2 um, Rz 75 um: 166.8 uV at fast, margins at least 75 degrees, spread at most 0.13 mV. Neither of these fits the power row once the drawn phase_gen had raised vdd_d's share by 62 uW: about 0.66 mW against 0.6.
-  - 258 uA (8 tail and 17 sink units), Cc 2.2 pF in two units, pair 40/0.25 um, mirror 12/1 um, M6 50/0.5 um, Rz 90 um, the chosen one. Drawn and extracted it gives 148.2, 128.9 and 171.3 uV at typical, slow and fast (readout share 113.0, 100.1 and 131.0 uV, reset share 39.2, 33.4 and 46.1 uV), loop margins of 77.2, 77.5 and 75.0 degrees in flip-around and 76.0, 76.9 and 72.9 in reset, and a reset spread of 0.170, 0.138 and 0.071 mV (`signoff sim signoff/molar_bins.toml noise`, `loop`, `function`).
+- **A quieter amplifier could not meet the sampled-noise stretch row at fast.** With the reset share counted, the estimate was 201.3, 172.5 and 234.2 uV at typical, slow and fast. The readout share goes as kT/(beta Cc), so Cc and the first-stage current were raised together, the input pair was made short and narrow (sum's capacitance from 215 to about 90 fF, which also shrinks the reset share), and the mirror was made long, so that its gm sits well below the pair's. Each attempt was run with the noise bench, the loop bench and a reset transient at the three corners on copies of the tree with the sizes substituted (noise as track, reset and readout shares):
+  - A1: pair 20/0.3 um, 10 tail units, Cc 2.91 pF, Rz 70 um, 245 uA in the amplifier. 149.4, 129.6 and 172.4 uV (fast: 100.2, 42.9, 133.6), margins at least 79.8 degrees. With the sink still at 14 units vout could not follow the first stage's slew, and the reset left a spread of 0.6 mV or more.
+  - A2: pair 30/0.25 um, mirror 12/1 um, 11 tail and 21 sink units, M6 50/0.5 um, Cc 2.41 pF and 0.6 pF more from out to vss, 329 uA. 142.1, 123.2 and 165.4 uV, but the reset overshot after slewing and the function bench gave a spread of 0.701 mV at fast.
+  - A3: pair 40/0.2 um, mirror 20/1 um, 11 and 21 units, Cc 2.65 pF, Rz 70 um, 328 uA. 146.1, 127.7 and 168.8 uV, margins at least 70.6 degrees, spread 0.045, 0.053 and 0.178 mV. It met every row it was run against, but with the drawn phase_gen and the power bench reading a settled frame, its power comes to about 0.66 mW against 0.6.
+  - A4, the chosen one: pair 40/0.25 um, mirror 12/1 um, 8 tail and 17 sink units, M6 50/0.5 um, Cc 2.2 pF in two units, Rz 90 um, 258 uA. Drawn and extracted it gives 148.2, 128.9 and 171.3 uV (readout share 113.0, 100.1 and 131.0 uV, reset share 39.2, 33.4 and 46.1 uV), loop margins of 77.2, 77.5 and 75.0 degrees in flip-around and 76.0, 76.9 and 72.9 in reset, a reset spread of 0.170, 0.138 and 0.071 mV, and 0.581 mW at typical (`signoff sim signoff/molar_bins.toml noise`, `loop`, `function`, `power`).
 
-  The stretch row is therefore met at typical and slow and missed at fast, where the tracking share alone is kT/C of 496 fF at 85 C (100.2 uV) and leaves 112 uV for the other two. Getting the readout share from 131 to about 100 uV would take about 1.7 times the Cc with the first-stage current raised with it, about 60 uA more than the power row leaves. DC gain fell from 57 to 59 dB to about 51.5 dB, a gain error common to every bin.
+  The stretch row is therefore met at typical and slow and missed at fast, with 171.3 uV as its best figure within the power row. At fast the tracking share alone is kT/C of 496 fF at 85 C (100.2 uV), and the reset share another 43 to 46 uV, which leaves about 103 uV for the readout share. A per-source breakdown of A3's readout share at fast puts 87 uV in the output stage (M6 55, Rz 49 and M7 44 uV), roughly kT/C of the 2 pF load, which does not fall with Cc, 79 uV in the first stage and 47 uV in the island switch. The 4-cycle reset must slew up to 220 mV, which fixes the tail current over Cc, and the sink must be about twice the tail, so the power row caps Cc. Readout slots of 24 cycles would allow about twice the Cc at the same current (a scratch estimate gives 146 to 148 uV at fast), but they change the sequencer and every frame, and were not taken. DC gain fell from 57 to 59 dB to about 51.5 dB, a gain error common to every bin.
 - **The short input pair broke M1.b.** At L = 0.2 um the generator's gate contact pads of neighbouring fingers came 0.15 um apart against 0.18 um. The pair is drawn at L = 0.25 um, which costs 0.9 uV at typical.
 - **The larger mirror load slowed the bias's start.** With 25 units of 8/4 um on nbias the bias comes within 1 % of its current 548 to 610 ns after the supply ramp (`signoff sim signoff/bias.toml bias_out`), against 437 to 481 ns before. The benches that start their clock at 600 ns read their first bins about 200 ns later.
 
@@ -140,12 +141,13 @@ With the quieter amplifier and every block drawn, the noise and loop benches wer
 These miss a target of the plan or of the design review. Every locked row is met, and only the sampled-noise stretch row is missed. Figures are from `.ci/run` on commit 659d9a1 unless a line names another run.
 
 - **Pedestal mean of the Q axis at fast.** Over 16 samples it is -0.392 mV against the 0.35 mV asked for (I -0.049 mV), and the drawn core alone gives -0.117 mV. Most of what the channel adds is a pedestal that grows with the readout slot. After bin j is read, its output switch opens with the island switch, and its turn-off charge leaves the floating pair of plates about 100 mV below vcm (island 3 at 0.497 V after its read, model readout run at typical). An island k that is still to be read takes C_jk times that step through the drawn core's island-to-island capacitance (isl1 to isl3 1.41 fF, isl0 to isl1 0.91 fF, isl2 to isl3 0.85 fF, the others about 0.2 fF), so a later slot reads higher. Bin 3 has three read neighbours and bin 1 one, so Q = (x1 - x3)/sqrt 2 goes negative while I stays small. In the model's fifth readout run at typical (bin 3 read first at 0.8 V, then bins 0 to 2 at vcm), bins 1 and 2 read 0.44 and 0.18 mV above bin 0. Without the 15 cross-bin island capacitances of the extraction they read 0.03 mV above it, and without isl1 to isl3 alone bin 1 reads 0.15 mV above. A nominal pedestal run at fast gives bins at 0, +0.30, +0.11 and +1.02 mV from bin 0 in frame 1 and 0, +0.13, +0.22 and +0.59 mV in frame 2 (Q -0.51 and -0.32 mV), so frame 1 also carries up to 0.27 mV per bin of unsettled start-up at fast, against 0.03 mV at typical. That part is not traced further. The pedestal is fixed pattern per slot, which the rotation mode of the next step averages out. A lower island-to-island capacitance in the core, or an island switch that opens after the output switch, would remove it at the source. The sigma (0.184 mV) is far inside its 0.8 mV row.
-- **Sampled noise.** With every closed switch held on, the estimate is 179.6, 154.8 and 207.7 uV against the 150 uV stretch row, and the readout share (156.8, 135.9 and 181.9 uV) dominates it. The readout share is the amplifier's noise over the flip-around bandwidth, so meeting the row would need a slower readout loop or a quieter input pair.
+- **Sampled noise.** The stretch row is met at typical and slow and missed at fast (148.2, 128.9 and 171.3 uV on the quieter amplifier, see "Bias and amplifier"), and missed at five of the seven crossed corners. The readout share at fast is 131.0 uV against the about 103 uV that the row leaves it. Of that share, 38.6 uV at fast is the island switch's gate leakage noise, integrated by .noise down to the 10 kHz pole of the 30 Mohm that sets sum, far below what a 69 ns readout can collect; without it the fast figure would still be about 162 uV. Readout slots of 24 cycles are the lever left.
+- **Reset spread at the crossed corners.** No row covers it. A scratch reset transient with the drawn mux gave 0.85 mV at ss, 1.08 V, 85 C with amplifier A3 (1.75 mV with the amplifier before it), against 0.3 mV at the locked corners.
 - **CPU of two benches.** A pedestal run takes 83 s on average against the plan's 60 s, because the frame alone is 87 clock cycles of the whole channel. A sampling-instant run takes 49 s against 12 s, because its instants need reltol 1e-4, and the model bench's sampling block run is the same deck (50 s of its 117 s). The whole CI took 220 CPU-minutes and 30.1 minutes on 8 cores, inside the 240 and 35 asked for. The run before it, on commit fcf1310, took 251 CPU-minutes and 34.5 minutes, with the noise bench's boost transients at 10 ps and the agreement bench running a warm-up frame. Under full load the same run takes up to 40 % longer than alone (a pedestal run 72 s alone and 103 s in that CI run), so the margin is thin.
 - **v(vcm) at the sampling instants.** The four values spread by 2.2 to 2.5 mV with the sine input, against the review's 50 uV. The spread is the tracking current C dvin/dt through the bench's 100 ohm on vcm, a delay of about 50 ps common to every bin that the mean lag contains.
 - **Tracking time constant.** On the drawn core tau is 234.5 ps at typical (`signoff sim ... tracking`, merged netlist on commit a8ddcd6) and about 396 ps at slow (per-finger extraction), against the plan's 150 and 200 ps. The mean lag is 1.01, 1.38 and 0.90 degree against 2.0.
 - **Oxide on switching edges.** In the bootstrapped cell the worst transient is VDD + 84 mV across M3's gate and drain at fast, because the boost capacitor's bottom plate undershoots to -0.08 V at turn-off. Settled voltages stay within VDD.
-- **Start-up.** After power-up the bias takes about half a microsecond to settle from the 10 uA reference, and the amplifier about 100 ns to come off the rail, so the first frame after rst_n is a warm-up in the function, phase, droop and power benches. The pedestal and agreement benches start their clock at 600 ns instead and read frame 1. signoff notes that the operating point of the whole-channel and sampling-instant benches converges only by ngspice's transient fallback, because the boost and hold nodes float at DC. These benches start from a supply ramp and measure only after a warm-up frame, a reset phase or a settled bias.
+- **Start-up.** After power-up the bias takes about half a microsecond to settle from the 10 uA reference, and the amplifier about 100 ns to come off the rail, so the first frame after rst_n is a warm-up in the phase and droop benches. The pedestal, function, power and agreement benches start their clock at 600 ns instead and read frame 1. signoff notes that the operating point of the whole-channel and sampling-instant benches converges only by ngspice's transient fallback, because the boost and hold nodes float at DC. These benches start from a supply ramp and measure only after a warm-up frame, a reset phase or a settled bias.
 - **Channel gain.** The gain from vin to vout is 0.980 to 0.983 over the corners (readout block runs of the model bench), so a 0.2 V amplitude reads as 0.196 V. It is common to every bin and does not move the phase. Its cause is 9.08 fF of wiring between sum and vout in the drawn mux, where the reset switch's six source and drain fingers alternate. That capacitance holds no charge after the reset, and in the readout it takes C_sv (vout - vcm) from the island, so the gain is C/(C + C_sv) = 0.983 with the hold node's 546 fF. With that one capacitance removed from the extracted netlist, the model's first readout run at typical gives a gain of 0.998 instead of 0.980. The remaining 0.2 % is the loop gain of 57 to 59 dB. We leave the mux as drawn, because the loss is common to every bin.
 
 The frames after a phase step, 0.056 degree apart at fast on commit a8ddcd6, are now 0.009, 0.016 and 0.048 degree apart, inside the review's 0.05.
