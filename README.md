@@ -40,7 +40,7 @@ The core (119.6 by 361.4 um) holds the sixteen 125 fF unit capacitors in common 
 
 ```
 make          # builds every netlist, the sequencer, the drawn blocks and their extraction, then runs the whole channel at typical and prints four bins and a phase
-make test     # everything CI runs: the Tcl, sequencer and model tests, signoff run on both configurations, and the datasheet plots into build/plots
+make test     # everything CI runs: the Tcl, sequencer and model tests, signoff run on the drawn blocks' configurations and the channel's, and the datasheet plots into build/plots
 make flow     # the kit's OpenROAD flow on the sequencer, in build/flow
 make plots RUN_NAME="..."   # the datasheet plots in doc/, from the signoff run in build/signoff/molar_bins
 make crossed  # block benches at crossed corners, outside CI
@@ -117,10 +117,10 @@ That whole `.ci/run` took 220 CPU-minutes (user time of the run and its children
 | `rtl/`, `tb/` | the sequencer, its frame test, the self-checking sequencer bench around the model and the reset test |
 | `model/` | the real-number channel model and its full-circle runner |
 | `flow/` | the OpenROAD flow of the sequencer, its constraints and its final timing script |
-| `layout/` | Magic Tcl scripts of the drawn blocks (sampler_core, readout_mux) and their shared switch cell |
+| `layout/` | Magic Tcl scripts of the drawn blocks (sampler_core, readout_mux, bias, ota, phase_gen), their shared helpers and row generator, and the switch cell |
 | `benches/` | ngspice decks, their post script, the sequencer's d_cosim wrapper, and the model and agreement benches with their block runs |
 | `tcl/molar/` | phase and pedestal arithmetic used by the post script |
 | `tests/` | tcltest cases of that arithmetic, of the readout fit and of the model, with their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `scripts/` | Yosys script, gate netlist to SPICE, finger merge of the extracted netlists, layout pictures, datasheet plots, crossed corners |
-| `signoff/` | sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
+| `signoff/` | sign-off configurations of the channel and of each drawn block (sampler_core with readout_mux, bias, ota, phase_gen), the locked limits, the corners shared by the blocks without locked limits, and the pending list |
 | `doc/` | datasheet, design notes and the design review table |
