@@ -219,7 +219,9 @@ the later run on commit 659d9a1.
        edge gate) is caught by the ``systematic_skew`` row in CI on commit 659d9a1.
        On a patched copy (``signoff sim ... instants model --corner typical --samples 0``) bin
        2's instant moves from -146 to +188 ps, the skew reads 334.8 ps, and the model's p99 at
-       typical rises from 0.109 to 0.670 degree.
+       typical rises from 0.109 to 0.670 degree. With phase_gen drawn, the patch changes its
+       layout script and schematic alike and is caught in CI on commit 118db30; on a patched copy
+       bin 2's instant moves from -132.0 to +132.1 ps at typical.
    * - 20
      - The CPU budget did not close, because the pedestal, droop and power decks had no XSPICE
        device and gained nothing from trtol.
@@ -244,3 +246,66 @@ the later run on commit 659d9a1.
      - ``tracking`` on the extracted core, before its fingers were merged: tau 239.8 ps and PB_0
        delay 81.7 ps at typical, 395.8 and 115.9 ps at slow, 183.5 and 60.8 ps at fast; 234.5 and
        74.4 ps at typical with the merged netlist that CI simulates.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+Once every row was met with the core and mux drawn, the plan gained a section that goes beyond the
+specification: a quieter readout with every analog block drawn, then rotation and power-down
+modes, then the channel as one macro. One reviewer who had no part in it read that section against
+the netlists, benches and kit timing files and reported five findings (23 to 27). The first step
+covers 23 to 25; 26 and 27 belong to the modes, which are not built yet. Figures are from
+``.ci/run`` on commit 118db30 unless a cell names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A slower readout loop cannot finish the reset in its 4 cycles. A Miller amplifier's
+       flip-around noise goes as kT/(beta Cc), so raising Cc alone by 2.7 times at the 40 uA tail
+       would leave about 13 mV of a 220 mV step, about 1 degree on one axis.
+     - serious
+     - Cc and the first-stage current were raised together (2.2 pF, 80 uA tail, 170 uA sink), the
+       input pair shortened (sum's capacitance from 215 to about 90 fF) and the mirror lengthened.
+       The power row capped the current, so the stretch row stays missed at fast after four
+       recorded attempts (design notes, "Bias and amplifier").
+     - ``loop`` in CI: flip-around 77.2, 77.5 and 75.0 degrees, reset 76.0, 76.9 and 72.9 degrees. ``reset_spread``
+       row: 0.170, 0.138 and 0.071 mV. ``ota_loop`` on the drawn amplifier alone: 78.0, 78.7 and 75.4 degrees in flip-around and 76.8, 77.8 and 73.7 in reset. Power 0.581 mW.
+   * - 24
+     - The noise bench left out the reset noise that sum freezes when rst opens, which reaches
+       vout as Csum/C times the noise on sum: about 70 uV at typical and 77 uV at fast with the
+       amplifier of that time.
+     - serious
+     - A third .noise run closes rst alone and reads sum, scaled by the summing node's capacitance
+       measured at 1 GHz over the hold node's. The bench refuses a reset share below
+       sqrt(kT Csum)/C. The model's noise parameter takes the three-share total.
+     - ``noise`` in CI: reset share 39.1, 33.4 and 46.1 uV against bounds 36.7, 30.1 and 43.8 uV. With the amplifier
+       before the redesign it read 90.8, 76.2 and 108.3 uV (``signoff sim ... noise``), and the
+       sampled noise rose from 179.6, 154.8 and 207.7 to 201.3, 172.5 and 234.2 uV.
+   * - 25
+     - The CPU plan did not close. Extracting ota, bias and phase_gen adds 10 to 18 CPU-minutes,
+       and the modes as first planned add about 70, against about 32 that had to be cut.
+     - serious
+     - Benches are priced by their clocked cycles. The function and power benches read frame 1
+       after the bias settles with the clock stopped, the agreement bench's model is noiseless,
+       as its transistor run is, and runs no noise block. The rotated pedestal goes on
+       core_pedestal and the function bench will wake from power-down in the next step.
+     - The README's CPU table from ``.ci/run`` on commit 118db30: 406.9 CPU-minutes and 55.2
+       minutes on 8 cores of this machine, over the 200 CPU-minutes and 30 minutes asked for
+       (see the design notes' open points).
+   * - 26
+     - Power-down as first planned put a clock-gating cell before every sampling edge.
+     - serious
+     - Sample gates stay on the clock pin with static enables; the other lines' buffer is parked.
+     - Not built yet: power-down is the next step.
+   * - 27
+     - Swapping opposite bins does not cancel the sampling skew between the I and Q pairs.
+     - minor
+     - Rotate by one capacitor every frame.
+     - Not built yet: rotation is the next step.

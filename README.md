@@ -17,24 +17,40 @@ molar-bins is a four-phase bootstrapped sample-and-hold on IHP SG13G2 (sg13_lv d
 
 ## Results
 
-Every row of the specification is met at every corner, except the sampled-noise stretch row, which gates nothing. `signoff run signoff/sampler_core.toml` and `signoff run signoff/molar_bins.toml` both end SIGNOFF PASS in `.ci/run` on commit 659d9a1, and all four planted faults are caught. [doc/datasheet.md](doc/datasheet.md) holds the table of every row at each corner with its view, the error budget and the main curves, all from that run.
+Every row of the specification is met at every corner with every analog block drawn and extracted. The sampled-noise stretch row is met at typical and slow and missed at fast, where it gates nothing. In `.ci/run` on commit 118db30 the configurations of sampler_core, bias, ota and phase_gen and the channel's configuration, molar_bins, all end SIGNOFF PASS, and all four planted faults are caught. [doc/datasheet.md](doc/datasheet.md) holds the table of every row at each corner with its view, the error budget and the main curves, all from that run.
 
-sampler_core and readout_mux are drawn (layout/) and every bench simulates their extracted netlist, with each multi-finger device merged back into one instance of the schematic's width and finger count. bias, ota and phase_gen are simulated from their schematics with junction areas. signoff calls every channel row "met on the schematic" because those three blocks are not drawn.
+sampler_core, readout_mux, bias, ota and phase_gen are drawn (layout/), and every bench simulates their extracted netlists, with each multi-finger device merged back into one instance of the schematic's width and finger count. Only the switch cell of the loop bench's stand-in feedback path and the sequencer's kit cells in the power bench come from schematics, which is why signoff calls those two rows "met on the schematic".
 
 | Row (limit) | typical | slow | fast |
 |---|---|---|---|
-| Phase error at eight delays, mean removed (at most 0.5 deg) | 0.048 | 0.042 | 0.086 |
-| Mean phase lag (at most 2.0 deg) | 1.010 | 1.381 | 0.902 |
-| Pedestal mismatch I and Q, sigma of 16 samples (at most 0.8 mV) | 0.105, 0.135 | 0.059, 0.079 | 0.163, 0.184 |
-| Model, 99th-percentile phase error, worst of 6 samples (at most 1.0 deg) | 0.160 | 0.121 | 0.205 |
-| Model and transistor phase at 22.5 degrees (at most 0.3 deg) | 0.003 | 0.014 | 0.051 |
-| Stretch: sampled noise, estimate from .noise (at most 150 uV) | 179.6, missed | 154.8, missed | 207.7, missed |
+| Phase error at eight delays, mean removed (at most 0.5 deg) | 0.048 | 0.042 | 0.071 |
+| Mean phase lag (at most 2.0 deg) | 0.879 | 1.234 | 0.805 |
+| Pedestal mismatch I and Q, sigma of 16 samples (at most 0.8 mV) | 0.101, 0.114 | 0.125, 0.140 | 0.153, 0.169 |
+| Amplifier margins, flip-around and reset (at least 55 deg) | 77.2, 76.0 | 77.5, 76.9 | 75.0, 72.9 |
+| Power, sequencer included (at most 0.6 mW) | 0.581 | | |
+| Model, 99th-percentile phase error, worst of 6 samples (at most 1.0 deg) | 0.135 | 0.106 | 0.215 |
+| Model and transistor phase at 22.5 degrees (at most 0.3 deg) | 0.042 | 0.055 | 0.065 |
+| Stretch: sampled noise, estimate from .noise (at most 150 uV) | 148.2 | 128.9 | 171.3, missed |
 
-The planted faults are a Miller capacitor drawn as one hold unit cell (caught by the reset phase margin row), bin 2's bottom-plate line drawn with the tracking lines' edge gate (caught by the systematic skew row; on a patched copy it moves bin 2's instant by 334 ps and the model's p99 at typical from 0.109 to 0.670 degree), an island tab on the wrong strap in the core's layout (caught by LVS), and an inclusive bound on the sequencer's phb window (caught by the sequencer bench).
+The noise estimate is the tracking share (kT/C of the hold node), the reset share (the unity-gain reset's noise that sum freezes when rst opens, moved onto the hold capacitor in the readout) and the readout share, added in power. The quieter amplifier brought it from 201.3, 172.5 and 234.2 uV down to these figures. At fast the tracking share alone is 100.2 uV, and the power row leaves no room for the larger Miller capacitor that the readout share would need (see the design notes).
+
+The planted faults are a Miller capacitor drawn as one hold unit cell in the amplifier's layout and schematic (caught by the reset phase margin row), bin 2's bottom-plate line drawn with the tracking lines' edge gate in phase_gen's layout and schematic (caught by the systematic skew row; on a patched copy it moves bin 2's instant from -132.0 to +132.1 ps at typical), an island tab on the wrong strap in the core's layout (caught by LVS), and an inclusive bound on the sequencer's phb window (caught by the sequencer bench).
 
 ![sampler_core, drawn by layout/sampler_core.tcl](doc/sampler_core_layout.png)
 
 The core (119.6 by 361.4 um) holds the sixteen 125 fF unit capacitors in common centroid inside a ring of twenty dummies tied to vss, the four sampling switches in a row on the vin side and the four bottom-plate switches with their drivers on the vcm side, in bin order 0 1 3 2 so that opposite bins mirror each other. Islands run on TopMetal2 at equal length between vss lines. The readout mux (264.8 by 62.0 um) is drawn by layout/readout_mux.tcl from the same switch cell.
+
+![phase_gen, drawn by layout/phase_gen.tcl](doc/phase_gen_layout.png)
+
+phase_gen (356.5 by 68.3 um) is one row of identical cells: the four sample gates in the middle at the core's phb pitch and in its bin order, fed from the clock pin by an H-tree, with the nine edge gates on either side. Each phb line runs straight to its pin with 15.1 fF of wire, equal within 0.01 fF.
+
+![ota, drawn by layout/ota.tcl](doc/ota_layout.png)
+
+The amplifier (a 6932 um2 block) has its input pair in common centroid with dummies, the mirror interdigitated, the tail and sink units in one row of the bias's unit device, and Cc (two MIM units) and Rz beside the second stage. Its sizes sit in one table at the top of the script.
+
+![bias, drawn by layout/bias.tcl](doc/bias_layout.png)
+
+The bias (54.3 by 31.2 um) draws its reference device as the amplifier's unit, in the same orientation, between dummies, with nbias leaving between vss lines.
 
 ## Use
 
@@ -87,26 +103,27 @@ Here p = 0, 1 are the two acquisition periods and k = 0 to 3 the bins. With a ho
 
 ## CPU time
 
-Each simulation runs on one thread, and signoff runs eight at a time. The table gives the time of each run in the `.ci/run` on commit 659d9a1 on 8 cores, from its run folders. Runs go eight at once on eight cores, so the wall time of a run is its CPU time.
+Each simulation runs on one thread, and signoff runs eight at a time. The table gives each bench's runs in the `.ci/run` on commit 118db30 on this machine's 8 cores, with the clock cycles that one run simulates with the clock running and the time of one run, taken from the modification times of its run folder. Runs go eight at once, so the wall time of a run is its CPU time.
 
-| Bench | Runs in CI | Per run | In all |
-|---|---|---|---|
-| pedestal (frame 1 after a 600 ns start) | 48 | 83 s | 66.4 min |
-| instants | 51 | 49 s | 41.6 min |
-| phase (5.1 us, ten frames) | 3 | 12.3 min | 36.8 min |
-| model (block runs and the full circle) | 18 | 117 s | 35.1 min |
-| power (0.6 us, sequencer as kit cells) | 1 | 10.1 min | 10.1 min |
-| agreement (block runs, frame 1 of the channel, the model at one delay) | 3 | 185 s | 9.3 min |
-| function (1.1 us, two frames) | 3 | 142 s | 7.1 min |
-| core_pedestal | 48 | 6.5 s | 5.2 min |
-| droop (hold 20, then hold 0) | 1 | 4.4 min | 4.4 min |
-| flow (the kit's OpenROAD flow on 2 threads, wall time) | 1 | 103 s | 1.7 min |
-| sequencer (Icarus and Verilator, with the Verilator build) | 1 | 14 s | 0.2 min |
-| noise | 3 | 12 s | 0.6 min |
-| loop, reset | 4 | 2 s or less | 0.1 min |
-| the three faults of the channel's configuration (instants at three corners, loop, sequencer) | | 80 s of wall time | |
+| Bench | Runs in CI | Clocked cycles per run | Per run | In all |
+|---|---|---|---|---|
+| pedestal (600 ns settle with the clock stopped, then frame 1) | 48 | 89 | 169 s | 134.9 min |
+| instants (phase_gen, core and mux at reltol 1e-4) | 51 | 18 | 86 s | 73.5 min |
+| phase (ten frames) | 3 | 810 | 23.6 min | 70.9 min |
+| model (sampling run of 18 cycles, noise, five readout runs of 80 cycles, 1 us hold, full circle) | 18 | 18 + 400 | 195 s | 58.5 min |
+| power (sequencer as kit cells, 600 ns settle, then frame 1) | 1 | 90 | 16.7 min | 16.7 min |
+| agreement (the model's block runs without noise, the channel's frame 1, the model at one delay) | 3 | 90 + 18 + 400 | 319 s | 15.9 min |
+| function (600 ns settle, then frame 1) | 3 | 90 | 186 s | 9.3 min |
+| droop (hold 20, then hold 0) | 1 | 281 | 7.8 min | 7.8 min |
+| core_pedestal | 48 | 9 | 8 s | 6.4 min |
+| flow (the kit's OpenROAD flow on 2 threads, wall time) | 1 | | 154 s | 2.6 min |
+| sample_edges (phase_gen into the core) | 3 | 9 | 33 s | 1.6 min |
+| noise | 3 | | 32 s | 1.6 min |
+| sequencer (Icarus and Verilator, with the Verilator build) | 1 | | 26 s | 0.4 min |
+| loop, ota_loop, bias_out, reset | 10 | | 4 s or less | 0.4 min |
+| faults of the channel's configuration (instants at three corners, loop, sequencer) | | | 161 s of wall time | |
 
-That whole `.ci/run` took 220 CPU-minutes (user time of the run and its children) and 30.1 minutes of wall time on 8 cores, against the 240 CPU-minutes and 35 minutes asked for. The last run, on commit 4bec76c (the model testbenches' shared module and the plot script's axis), gave the same value for every row and took 218 CPU-minutes and 29.9 minutes. The run before it, on commit fcf1310, took 251 CPU-minutes and 34.5 minutes, with the noise bench's boost transients at a 10 ps step and the agreement bench running the function bench's warm-up frame. Under full load a run takes up to 40 % longer than alone, so totals move by a tenth or more between runs. Two targets of the plan's budget are missed: a pedestal run takes 83 s against 60 s, because the frame alone is 87 clock cycles of the whole channel, and a sampling-instant run takes 49 s against 12 s, because it needs reltol 1e-4 (see the design notes).
+That whole `.ci/run` took 406.9 CPU-minutes (user and system time of the run and its children) and 55.2 minutes of wall time on 8 cores, against the 200 CPU-minutes and 30 minutes asked for, so the budget is missed by about a factor of two. This machine runs ngspice about 1.7 times slower than the one that measured 220 CPU-minutes for commit 659d9a1 (the old noise deck takes 20.9 s here against 12 s in that run, and a pedestal run 121 s alone against 72 s), and under full load a run takes about 40 % longer than alone (169 s against 121 s for a pedestal run). Whole-channel runs cost about 1.7 s per clocked cycle under load, and 90 % of that is the evaluation of the kit's PSP models, so only fewer clocked cycles, fewer runs or fewer devices reduce it. This step cut the function bench from 170 to 90 clocked cycles and the agreement bench's noise run, and added the three drawn blocks' extraction (about 10 to 17 % on every whole-channel run, from the drawn clock wire in phase_gen), the reset share of the noise bench and the blocks' own configurations. The design notes list what remains.
 
 ## Layout of the repository
 

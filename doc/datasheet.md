@@ -52,58 +52,63 @@ Here p = 0, 1 are the two acquisition periods and k = 0 to 3 the bins. With a ho
 
 ## Performance
 
-The figures come from `.ci/run` (`make test`) on commit 659d9a1, in a clean clone with an empty HOME on 2026-12-20, read from its `spec/values.csv` and bench logs. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Mismatch rows take fixed seeds.
+The figures come from `.ci/run` (`make test`) on commit 118db30, in a clean clone with an empty HOME on 2026-12-21, read from its `spec/values.csv` and bench logs. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Mismatch rows take fixed seeds.
 
 The view says what was simulated:
 
 | View | What it is |
 |---|---|
-| extracted | sampler_core and readout_mux from their layout (Magic extraction, fingers merged back into the schematic's devices), bias, ota and phase_gen from their schematics with junction areas and estimated wire loads, the sequencer as RTL in d_cosim |
+| extracted | sampler_core, readout_mux, bias, ota and phase_gen from their layouts (Magic extraction, fingers merged back into the schematic's devices), the wires between blocks as estimated loads, the sequencer as RTL in d_cosim |
 | extracted, gates | as extracted, with the sequencer as its synthesised kit cells on transistors |
 | core | the extracted sampler_core alone, loaded by the extracted readout_mux |
+| block | one extracted block alone with its real load: ota biased by the extracted bias, bias into the extracted amplifier's tail and sink, phase_gen into the extracted core |
 | model | the real-number model, with parameters from block runs on the extracted view at the same corner and sample |
 | RTL | the sequencer's RTL around the model, in Icarus and Verilator |
 | routed | the sequencer after the kit's OpenROAD flow, timed at its slow and fast Liberty corners with a 5 % derate |
 
-signoff reports the channel's rows as "met on the schematic", because bias, ota and phase_gen are not drawn.
+signoff reports the loop and power rows as "met on the schematic", because the loop bench closes its feedback path with switch cells from their schematic and the power bench runs the sequencer's kit cells from their SPICE.
 
 | Row | Limit | typical | slow | fast | View |
 |---|---|---|---|---|---|
-| Phase offset from the bench delay at one delay (deg) | at most 2.5 | 1.019 | 1.404 | 0.892 | extracted |
-| Phase error at eight delays, corner's mean removed (deg) | at most 0.5 | 0.048 | 0.042 | 0.086 | extracted |
-| Mean phase lag (deg) | at most 2.0 | 1.010 | 1.381 | 0.902 | extracted |
-| Pedestal mismatch I, sigma of 16 samples (mV) | at most 0.8 | 0.105 | 0.059 | 0.163 | extracted |
-| Pedestal mismatch Q, sigma of 16 samples (mV) | at most 0.8 | 0.135 | 0.079 | 0.184 | extracted |
+| Phase offset from the bench delay at one delay (deg) | at most 2.5 | 0.887 | 1.241 | 0.793 | extracted |
+| Phase error at eight delays, corner's mean removed (deg) | at most 0.5 | 0.048 | 0.042 | 0.071 | extracted |
+| Mean phase lag (deg) | at most 2.0 | 0.879 | 1.234 | 0.805 | extracted |
+| Pedestal mismatch I, sigma of 16 samples (mV) | at most 0.8 | 0.101 | 0.125 | 0.153 | extracted |
+| Pedestal mismatch Q, sigma of 16 samples (mV) | at most 0.8 | 0.114 | 0.140 | 0.169 | extracted |
 | Pedestal mismatch I of the core alone, sigma of 16 samples (mV) | at most 0.8 | 0.143 | 0.080 | 0.227 | core |
 | Pedestal mismatch Q of the core alone, sigma of 16 samples (mV) | at most 0.8 | 0.082 | 0.044 | 0.127 | core |
-| Droop over a 1 us hold at 85 C (mV) | at most 2 | | | 0.216 | extracted |
-| Phase margin, flip-around with 2 pF (deg) | at least 55 | 77.4 | 77.7 | 75.8 | extracted mux, ota schematic |
-| Phase margin, unity-gain reset with 2 pF (deg) | at least 55 | 71.8 | 72.9 | 69.1 | extracted mux, ota schematic |
-| Power, sequencer included (mW) | at most 0.6 | 0.402 | | | extracted, gates |
-| 99th-percentile phase error over the full circle, worst of 6 samples (deg) | at most 1.0 | 0.160 | 0.121 | 0.205 | model |
-| Stretch: the same, against the stretch limit (deg) | at most 0.6 | 0.160 | 0.121 | 0.205 | model |
-| Model and transistor phase at 22.5 degrees (deg) | at most 0.3 | 0.003 | 0.014 | 0.051 | extracted and model |
-| Stretch: sampled noise with the amplifier, estimate from .noise (uV) | at most 150 | 179.6, missed | 154.8, missed | 207.7, missed | extracted |
+| Droop over a 1 us hold at 85 C (mV) | at most 2 | | | 0.152 | extracted |
+| Phase margin, flip-around with 2 pF (deg) | at least 55 | 77.2 | 77.5 | 75.0 | extracted, switch cells of the feedback path from their schematic |
+| Phase margin, unity-gain reset with 2 pF (deg) | at least 55 | 76.0 | 76.9 | 72.9 | extracted, switch cells of the feedback path from their schematic |
+| Phase margin of the amplifier alone, flip-around with 0.5 pF and 2 pF (deg) | at least 55 | 78.0 | 78.7 | 75.4 | block |
+| Phase margin of the amplifier alone, unity-gain reset with 2 pF (deg) | at least 55 | 76.8 | 77.8 | 73.7 | block |
+| Power, sequencer included (mW) | at most 0.6 | 0.581 | | | extracted, gates |
+| 99th-percentile phase error over the full circle, worst of 6 samples (deg) | at most 1.0 | 0.135 | 0.106 | 0.215 | model |
+| Stretch: the same, against the stretch limit (deg) | at most 0.6 | 0.135 | 0.106 | 0.215 | model |
+| Model and transistor phase at 22.5 degrees (deg) | at most 0.3 | 0.042 | 0.055 | 0.065 | extracted and model |
+| Stretch: sampled noise with the amplifier, estimate from .noise (uV) | at most 150 | 148.2 | 128.9 | 171.3, missed | extracted |
 | Sequencer bench failures | 0 | 0 | | | RTL |
 | Unknown outputs after reset | 0 | 0 | | | RTL (Icarus) |
 | Routing and antenna violations and unrouted nets | 0 | 0 | | | routed |
 | Worst setup slack, slow and fast with 5 % derate (ns) | at least 0 | 0.320 | | | routed |
 | Worst hold slack, slow and fast with 5 % derate (ns) | at least 0 | 0.107 | | | routed |
-| Systematic skew of the four sampling instants (ps) | at most 5 | 0.25 | 0.51 | 0.20 | extracted |
-| Random skew, sigma of 16 samples (ps) | at most 2 | 0.95 | 1.80 | 0.88 | extracted |
-| Reset residual spread over the four slots (mV) | at most 0.3 | 0.081 | 0.032 | 0.068 | extracted |
+| Systematic skew of the four sampling instants (ps) | at most 5 | 0.23 | 0.30 | 0.23 | extracted |
+| Random skew, sigma of 16 samples (ps) | at most 2 | 1.05 | 1.89 | 0.91 | extracted |
+| Reset residual spread over the four slots (mV) | at most 0.3 | 0.170 | 0.138 | 0.071 | extracted |
+| Tail and sink current of the amplifier from the bias (uA) | 70 to 88, 168 to 196 | 77.6, 180.0 | 72.9, 178.9 | 80.9, 181.1 | block |
+| Spread of the four clk-to-phb delays into the core (ps) | at most 0.5 | 0.022 | 0.003 | 0.004 | block |
 
-The last three rows are the project's own, from the design review. The flow's slacks are at its slow corner for setup (1.060 ns at fast) and at its fast corner for hold (0.183 ns at slow). Every row is met except the sampled-noise stretch row, which gates nothing. The readout share of that estimate is the amplifier's noise over the flip-around bandwidth.
+The last five rows are the project's own, from the design review and the drawn blocks' configurations. The flow's slacks are at its slow corner for setup (1.060 ns at fast) and at its fast corner for hold (0.183 ns at slow). Every row is met, and the sampled-noise stretch row, which gates nothing, is missed at fast. Its shares (tracking, reset and readout) are 87.6, 39.1 and 113.0 uV at typical, 74.1, 33.4 and 100.1 uV at slow and 100.2, 46.1 and 131.0 uV at fast.
 
 | Other figure | typical | slow | fast | View |
 |---|---|---|---|---|
-| Effective sampling instant of bin 0 from its clock edge (ps) | -146.0 | -198.9 | -134.3 | extracted |
-| Pedestal means of I and Q over the 16 samples (mV) | 0.031, -0.119 | 0.010, -0.091 | -0.049, -0.392 | extracted |
-| Two frames at one delay after a 45 degree step, difference (deg) | 0.009 | 0.016 | 0.048 | extracted |
-| Channel gain from vin to vout | 0.982 | 0.983 | 0.980 | model block run |
-| Power on vdd (reference included) and on vdd_d (mW) | 0.220, 0.181 | | | extracted, gates |
+| Effective sampling instant of bin 0 from its clock edge (ps) | -132.3 | -181.9 | -122.0 | extracted |
+| Pedestal means of I and Q over the 16 samples (mV) | 0.011, -0.142 | 0.000, -0.044 | -0.077, -0.321 | extracted |
+| Two frames at one delay after a 45 degree step, difference (deg) | 0.012 | 0.042 | 0.011 | extracted |
+| Channel gain from vin to vout | 0.979 | 0.980 | 0.977 | model block run |
+| Power on vdd (reference included) and on vdd_d (mW) | 0.338, 0.243 | | | extracted, gates |
 
-A negative instant means that a bin holds the input of that many picoseconds before its clock edge: the tracking lag less the edge delay. The channel's gain of about 0.98 is common to every bin and does not move the phase.
+A negative instant means that a bin holds the input of that many picoseconds before its clock edge: the tracking lag less the edge delay. The channel's gain of about 0.98 is common to every bin and does not move the phase. It is set by 9 fF of wiring between sum and vout in the drawn mux, and by the amplifier's 51.5 dB of DC gain.
 
 ## Error budget
 
@@ -111,18 +116,18 @@ Each source is turned into phase with the 4-bin rule. An error of sigma s in eac
 
 | Source | Measured | Phase (deg) | From |
 |---|---|---|---|
-| Sampled noise (kT/C and amplifier), per bin | 207.7 uV rms | 0.042 rms | noise |
-| Pedestal mismatch, per axis | 0.184 mV sigma | 0.037 rms | pedestal |
-| Random sampling skew | 1.80 ps sigma (slow) | 0.013 rms | instants |
-| Systematic sampling skew | 0.51 ps (slow) | 0.004 peak | instants |
-| Droop between bins read 100 ns apart | 0.216 mV over 1 us | below 0.005 | droop |
-| Third harmonic | nl3 = -0.008 per V squared, h3 = 8e-5 | 0.005 peak | model block run |
-| Carry through the reset residual | at most 0.0015 of the previous slot | 0.03 mean offset, 0.002 peak | model block run |
-| Clock edge to sampling, less tracking lag | -134 ps (bin 0) | 0.90 mean offset | phase, instants |
-| Transistor phase error, mean removed, no noise or mismatch | | 0.086 peak | phase |
-| Model, every source with mismatch and noise, 99th percentile | | 0.205 | model |
+| Sampled noise (kT/C, reset and amplifier), per bin | 171.3 uV rms | 0.035 rms | noise |
+| Pedestal mismatch, per axis | 0.169 mV sigma | 0.034 rms | pedestal |
+| Random sampling skew | 1.89 ps sigma (slow) | 0.014 rms | instants |
+| Systematic sampling skew | 0.30 ps (slow) | 0.002 peak | instants |
+| Droop between bins read 100 ns apart | 0.152 mV over 1 us | below 0.005 | droop |
+| Third harmonic | nl3 = -0.0065 per V squared, h3 = 6.5e-5 | 0.004 peak | model block run |
+| Carry through the reset residual | at most 0.0021 of the previous slot | 0.04 mean offset, 0.003 peak | model block run |
+| Clock edge to sampling, less tracking lag | -122 ps (bin 0) | 0.81 mean offset | phase, instants |
+| Transistor phase error, mean removed, no noise or mismatch | | 0.071 peak | phase |
+| Model, every source with mismatch and noise, 99th percentile | | 0.215 | model |
 
-The mean offset is common to every delay and is limited only by the mean-lag row. Noise and pedestal mismatch dominate what remains, and the model's 99th percentile (0.205 degree at fast) holds every source together against the 1.0 degree row.
+The mean offset is common to every delay and is limited only by the mean-lag row. Noise and pedestal mismatch dominate what remains, and the model's 99th percentile (0.215 degree at fast) holds every source together against the 1.0 degree row.
 
 ## Curves
 
@@ -138,7 +143,7 @@ Pedestal mismatch of both axes over the 16 samples of each corner (48 in all), e
 
 ![Loop gain](loop_gain.png)
 
-Loop gain and phase of the amplifier in flip-around and in unity-gain reset with 2 pF, at vout = 0.6 V, extracted mux and schematic amplifier.
+Loop gain and phase of the amplifier in flip-around and in unity-gain reset with 2 pF, at vout = 0.6 V, extracted amplifier and mux.
 
 ![Power split](power_split.png)
 
@@ -151,3 +156,15 @@ sampler_core, 119.6 by 361.4 um, drawn by layout/sampler_core.tcl: sixteen 125 f
 ![readout_mux layout](readout_mux_layout.png)
 
 readout_mux, 264.8 by 62.0 um, drawn by layout/readout_mux.tcl from the same switch cell.
+
+![phase_gen layout](phase_gen_layout.png)
+
+phase_gen, 356.5 by 68.3 um, drawn by layout/phase_gen.tcl: the four sample gates at the core's phb pitch in its bin order, fed from the clock pin by an H-tree, and the nine edge gates on either side.
+
+![ota layout](ota_layout.png)
+
+ota, drawn by layout/ota.tcl: the input pair in common centroid with dummies, the mirror interdigitated, the tail and sink units in one row, and Cc and Rz beside the second stage.
+
+![bias layout](bias_layout.png)
+
+bias, 54.3 by 31.2 um, drawn by layout/bias.tcl: the reference device as the amplifier's unit, between dummies, and nbias leaving between vss lines.
