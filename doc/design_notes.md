@@ -143,7 +143,7 @@ These miss a target of the plan or of the design review. Every locked row is met
 - **Pedestal mean of the Q axis at fast.** Over 16 samples it is -0.392 mV against the 0.35 mV asked for (I -0.049 mV), and the drawn core alone gives -0.117 mV. Most of what the channel adds is a pedestal that grows with the readout slot. After bin j is read, its output switch opens with the island switch, and its turn-off charge leaves the floating pair of plates about 100 mV below vcm (island 3 at 0.497 V after its read, model readout run at typical). An island k that is still to be read takes C_jk times that step through the drawn core's island-to-island capacitance (isl1 to isl3 1.41 fF, isl0 to isl1 0.91 fF, isl2 to isl3 0.85 fF, the others about 0.2 fF), so a later slot reads higher. Bin 3 has three read neighbours and bin 1 one, so Q = (x1 - x3)/sqrt 2 goes negative while I stays small. In the model's fifth readout run at typical (bin 3 read first at 0.8 V, then bins 0 to 2 at vcm), bins 1 and 2 read 0.44 and 0.18 mV above bin 0. Without the 15 cross-bin island capacitances of the extraction they read 0.03 mV above it, and without isl1 to isl3 alone bin 1 reads 0.15 mV above. A nominal pedestal run at fast gives bins at 0, +0.30, +0.11 and +1.02 mV from bin 0 in frame 1 and 0, +0.13, +0.22 and +0.59 mV in frame 2 (Q -0.51 and -0.32 mV), so frame 1 also carries up to 0.27 mV per bin of unsettled start-up at fast, against 0.03 mV at typical. That part is not traced further. The pedestal is fixed pattern per slot, which the rotation mode of the next step averages out. A lower island-to-island capacitance in the core, or an island switch that opens after the output switch, would remove it at the source. The sigma (0.184 mV) is far inside its 0.8 mV row.
 - **Sampled noise.** The stretch row is met at typical and slow and missed at fast (148.2, 128.9 and 171.3 uV on the quieter amplifier, see "Bias and amplifier"), and missed at five of the seven crossed corners. The readout share at fast is 131.0 uV against the about 103 uV that the row leaves it. Of that share, 38.6 uV at fast is the island switch's gate leakage noise, integrated by .noise down to the 10 kHz pole of the 30 Mohm that sets sum, far below what a 69 ns readout can collect; without it the fast figure would still be about 162 uV. Readout slots of 24 cycles are the lever left.
 - **Reset spread at the crossed corners.** No row covers it. A scratch reset transient with the drawn mux gave 0.85 mV at ss, 1.08 V, 85 C with amplifier A3 (1.75 mV with the amplifier before it), against 0.3 mV at the locked corners.
-- **CPU of two benches.** A pedestal run takes 83 s on average against the plan's 60 s, because the frame alone is 87 clock cycles of the whole channel. A sampling-instant run takes 49 s against 12 s, because its instants need reltol 1e-4, and the model bench's sampling block run is the same deck (50 s of its 117 s). The whole CI took 220 CPU-minutes and 30.1 minutes on 8 cores, inside the 240 and 35 asked for. The run before it, on commit fcf1310, took 251 CPU-minutes and 34.5 minutes, with the noise bench's boost transients at 10 ps and the agreement bench running a warm-up frame. Under full load the same run takes up to 40 % longer than alone (a pedestal run 72 s alone and 103 s in that CI run), so the margin is thin.
+- **CPU.** The whole `.ci/run` on commit 118db30 took 406.9 CPU-minutes and 55.2 minutes on 8 cores of this machine, against 200 and 30. The same kind of run took 220 CPU-minutes on commit 659d9a1 on a machine whose cores run ngspice about 1.7 times faster, and under full load every run here takes about 40 % longer than alone. Whole-channel runs cost about 1.7 s per clocked cycle under load, and 90 % of a pedestal run's analysis time is the matrix load, the evaluation of the kit's PSP devices (`rusage all` on a pedestal deck at typical: 50.7 of 56.5 s). The pedestal runs (48 of 89 cycles, 135 CPU-minutes), the sampling-instant runs (51 of 18 cycles at reltol 1e-4, 74 CPU-minutes) and the phase runs (3 of 810 cycles, 71 CPU-minutes) take 70 % of it. None of these can drop a run or a cycle without dropping a check or a sample, and the design notes above show why their tolerances stay. The function bench now reads frame 1 after a settle with the clock stopped (90 clocked cycles instead of 170) and the agreement bench's model runs no noise block. The step that follows moves the rotated pedestal onto the core alone and lets the function bench wake from power-down, which the plan counts on.
 - **v(vcm) at the sampling instants.** The four values spread by 2.2 to 2.5 mV with the sine input, against the review's 50 uV. The spread is the tracking current C dvin/dt through the bench's 100 ohm on vcm, a delay of about 50 ps common to every bin that the mean lag contains.
 - **Tracking time constant.** On the drawn core tau is 234.5 ps at typical (`signoff sim ... tracking`, merged netlist on commit a8ddcd6) and about 396 ps at slow (per-finger extraction), against the plan's 150 and 200 ps. The mean lag is 1.01, 1.38 and 0.90 degree against 2.0.
 - **Oxide on switching edges.** In the bootstrapped cell the worst transient is VDD + 84 mV across M3's gate and drain at fast, because the boost capacitor's bottom plate undershoots to -0.08 V at turn-off. Settled voltages stay within VDD.
