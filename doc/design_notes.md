@@ -26,6 +26,7 @@ Each note is a failure met while building the channel and drawing its core, with
   - A4, the chosen one: pair 40/0.25 um, mirror 12/1 um, 8 tail and 17 sink units, M6 50/0.5 um, Cc 2.2 pF in two units, Rz 90 um, 258 uA. Drawn and extracted it gives 148.2, 128.9 and 171.3 uV (readout share 113.0, 100.1 and 131.0 uV, reset share 39.2, 33.4 and 46.1 uV), loop margins of 77.2, 77.5 and 75.0 degrees in flip-around and 76.0, 76.9 and 72.9 in reset, a reset spread of 0.170, 0.138 and 0.071 mV, and 0.581 mW at typical (`signoff sim signoff/molar_bins.toml noise`, `loop`, `function`, `power`).
 
   The stretch row is therefore met at typical and slow and missed at fast, with 171.3 uV as its best figure within the power row. At fast the tracking share alone is kT/C of 496 fF at 85 C (100.2 uV), and the reset share another 43 to 46 uV, which leaves about 103 uV for the readout share. A per-source breakdown of A3's readout share at fast puts 87 uV in the output stage (M6 55, Rz 49 and M7 44 uV), roughly kT/C of the 2 pF load, which does not fall with Cc, 79 uV in the first stage and 47 uV in the island switch. The 4-cycle reset must slew up to 220 mV, which fixes the tail current over Cc, and the sink must be about twice the tail, so the power row caps Cc. Readout slots of 24 cycles would allow about twice the Cc at the same current (a scratch estimate gives 146 to 148 uV at fast), but they change the sequencer and every frame, and were not taken. DC gain fell from 57 to 59 dB to about 51.5 dB, a gain error common to every bin.
+- **The readout gains of the four bins spread beyond 0.05 % at fast.** In the CI run on commit 118db30 the model bench's per-bin gains agree within 0.018 to 0.054 % over the six samples at typical and slow, but within 0.031 to 0.249 % at fast. The amplifier before the redesign gave 0.060 and 0.100 % in the first two fast samples, where the new one gives 0.031 and 0.249 % (`signoff sim ... model --corner fast --samples 2` on commit 5f62c2b). The spread follows the mismatch of each bin's switches, and the model, which takes the bins' mean gain, still gives a lower p99 at fast sample 2 with the new amplifier (0.215 against 0.243 degree). The gains' spread is not traced further.
 - **The short input pair broke M1.b.** At L = 0.2 um the generator's gate contact pads of neighbouring fingers came 0.15 um apart against 0.18 um. The pair is drawn at L = 0.25 um, which costs 0.9 uV at typical.
 - **The larger mirror load slowed the bias's start.** With 25 units of 8/4 um on nbias the bias comes within 1 % of its current 548 to 610 ns after the supply ramp (`signoff sim signoff/bias.toml bias_out`), against 437 to 481 ns before. The benches that start their clock at 600 ns read their first bins about 200 ns later.
 
