@@ -123,7 +123,7 @@ Each simulation runs on one thread, and signoff runs eight at a time. The table 
 | loop, ota_loop, bias_out, reset | 10 | | 4 s or less | 0.4 min |
 | faults of the channel's configuration (instants at three corners, loop, sequencer) | | | 161 s of wall time | |
 
-That whole `.ci/run` took 406.9 CPU-minutes (user and system time of the run and its children) and 55.2 minutes of wall time on 8 cores, against the 200 CPU-minutes and 30 minutes asked for, so the budget is missed by about a factor of two. This machine runs ngspice about 1.7 times slower than the one that measured 220 CPU-minutes for commit 659d9a1 (the old noise deck takes 20.9 s here against 12 s in that run, and a pedestal run 121 s alone against 72 s), and under full load a run takes about 40 % longer than alone (169 s against 121 s for a pedestal run). Whole-channel runs cost about 1.7 s per clocked cycle under load, and 90 % of that is the evaluation of the kit's PSP models, so only fewer clocked cycles, fewer runs or fewer devices reduce it. Since commit 659d9a1 the function bench went from 170 to 90 clocked cycles and the agreement bench lost its noise run, while the three drawn blocks added their' extraction (about 10 to 17 % on every whole-channel run, from the drawn clock wire in phase_gen), the reset share of the noise bench and the blocks' own configurations. The design notes list what remains.
+That whole `.ci/run` took 406.9 CPU-minutes (user and system time of the run and its children) and 55.2 minutes of wall time on 8 cores, against the 200 CPU-minutes and 30 minutes asked for, so the budget is missed by about a factor of two. This machine runs ngspice about 1.7 times slower than the one that measured 220 CPU-minutes for commit 659d9a1 (the old noise deck takes 20.9 s here against 12 s in that run, and a pedestal run 121 s alone against 72 s), and under full load a run takes about 40 % longer than alone (169 s against 121 s for a pedestal run). Whole-channel runs cost about 1.7 s per clocked cycle under load, and 90 % of that is the evaluation of the kit's PSP models, so only fewer clocked cycles, fewer runs or fewer devices reduce it. Since commit 659d9a1 the function bench went from 170 to 90 clocked cycles and the agreement bench lost its noise run, while the extraction of the three newly drawn blocks (about 10 to 17 % on every whole-channel run, from the drawn clock wire in phase_gen), the reset share of the noise bench and the blocks' own configurations were added. The design notes list what remains.
 
 ## Layout of the repository
 
