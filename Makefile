@@ -118,6 +118,8 @@ check-tcl:
 	@grep -qE 'Failed\s+0$$' build/tcltest.log
 	tclsh tests/blocks.test | tee build/blockstest.log
 	@grep -qE 'Failed\s+0$$' build/blockstest.log
+	tclsh tests/island_coupling.test | tee build/couplingtest.log
+	@grep -qE 'Failed\s+0$$' build/couplingtest.log
 
 check-model:
 	@mkdir -p build

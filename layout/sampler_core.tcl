@@ -60,7 +60,7 @@ cut via5 [expr {$corner + $pitch / 2.0}] $corner 1.0
 # the gap to the right, tabbed to its units, from the top down to its
 # bottom-plate switch. The bins join in nested loops above the array
 # (2 outside 0 outside 3 outside 1) with a shield loop between neighbours.
-# Stubs make every island's TopMetal2 equally long.
+# Stubs below the array bring the islands to equal capacitance.
 set left_bins {2 3 1 0}
 set right_bins {0 1 3 2}
 proc tm2_v {x y1 y2} {vwire metal7 $x $y1 $y2 2.0}
@@ -103,6 +103,13 @@ foreach side {-1 1} {
     vwire metal6 [expr {$side * ($array_edge - $half_plate)}] 0.0 [expr {[level 7] + 1.5}] 3.0
 }
 
+# TopMetal1 on vss in every column gap, under the lower pairs' straps, so
+# that no strap sees another bin's units or plates. The gap beside the left
+# dummies gets one too, which puts every unit between two such lines.
+for {set c -1} {$c < 4} {incr c} {
+    vwire metal6 [expr {[col_x $c] + 8.0}] -$dummy_row_y [expr {$inner_top - 0.8 + 1.66}] 4.0
+}
+
 # shield loops: left leg, level, right leg; partial legs stop at the middle
 # row gap, where the lower pairs' tabs cross
 set x0 [col_x 0]
@@ -139,7 +146,9 @@ set slot [expr {$pb_w + 3.0}]
 set row_shift 12.0
 
 # lengths so far, from the switches' columns; the difference goes into a stub
-# beside each exit below the array
+# beside each exit below the array, corrected by a length in um taken from
+# the extraction, because the loops and the lanes below differ in load
+set stub_trim [dict create 0 -5.5 1 -8.5 2 0.0 3 -11.0]
 for {set s 0} {$s < 4} {incr s} {
     set bin [lindex $order $s]
     set pb_x0($bin) [expr {($s - 2) * $slot + $row_shift}]
@@ -155,12 +164,13 @@ foreach bin {0 1 2 3} {
 }
 set longest [tcl::mathfunc::max {*}[lmap bin {0 1 2 3} {set length($bin)}]]
 foreach bin {0 1 2 3} {
-    set stub($bin) [expr {$longest - $length($bin)}]
+    set stub($bin) [expr {$longest - $length($bin) + [dict get $stub_trim $bin]}]
 }
 
-# a shield inside the innermost loop too, so that bin 1 sees vss on both sides
+# a shield inside the innermost loop too, down to the lanes below the array,
+# so that bin 1's straps see vss on both sides as the others do
 set inner_shield_x [expr {[col_x 1] + 12.0}]
-tm2_v $inner_shield_x [expr {[dict get $loop_y 1] - 4.0}] -1.0
+tm2_v $inner_shield_x [expr {[dict get $loop_y 1] - 4.0}] -$dummy_row_y
 cut via6 $inner_shield_x 0.0 2.0
 set room 0.0
 foreach bin {0 1 2 3} {
@@ -209,7 +219,7 @@ foreach bin {0 1 2 3} {
     # stack down to the switch's Metal3 track
     cut via6 $xo $yo 2.0
     stack $xo $yo metal6
-    puts "island $bin: TopMetal2 [format %.1f $longest] um, stub below the array [format %.1f $stub($bin)] um"
+    puts "island $bin: TopMetal2 [format %.1f [expr {$length($bin) + $stub($bin)}]] um, stub below the array [format %.1f $stub($bin)] um"
 }
 
 # SIGNAL PLATES
@@ -268,7 +278,7 @@ foreach bin {0 1 2 3} {
 # A Metal4 plate on an output drop, between a Metal3 vss plate and the Metal5
 # shield, brings each top plate up to the most loaded one. Areas in um2 are
 # taken from the extraction.
-set trim_area [dict create 0 31 1 66 2 0 3 25]
+set trim_area [dict create 0 30 1 66 2 0 3 23]
 set trim_w 12.0
 set trim_y [expr {[tcl::mathfunc::max {*}[dict values $bus_y]] + 2.0}]
 foreach bin {0 1 2 3} {

@@ -38,7 +38,7 @@ The planted faults are a Miller capacitor drawn as one hold unit cell in the amp
 
 ![sampler_core, drawn by layout/sampler_core.tcl](doc/sampler_core_layout.png)
 
-The core (119.6 by 361.4 um) holds the sixteen 125 fF unit capacitors in common centroid inside a ring of twenty dummies tied to vss, the four sampling switches in a row on the vin side and the four bottom-plate switches with their drivers on the vcm side, in bin order 0 1 3 2 so that opposite bins mirror each other. Islands run on TopMetal2 at equal length between vss lines. The readout mux (264.8 by 62.0 um) is drawn by layout/readout_mux.tcl from the same switch cell.
+The core (119.6 by 352.9 um) holds the sixteen 125 fF unit capacitors in common centroid inside a ring of twenty dummies tied to vss, the four sampling switches in a row on the vin side and the four bottom-plate switches with their drivers on the vcm side, in bin order 0 1 3 2 so that opposite bins mirror each other. Islands run on TopMetal2 between vss lines, over a TopMetal1 vss line in every column gap, with stubs that bring them to equal capacitance. The readout mux (264.8 by 62.0 um) is drawn by layout/readout_mux.tcl from the same switch cell.
 
 ![phase_gen, drawn by layout/phase_gen.tcl](doc/phase_gen_layout.png)
 
@@ -137,7 +137,7 @@ That whole `.ci/run` took 406.9 CPU-minutes (user and system time of the run and
 | `layout/` | Magic Tcl scripts of the drawn blocks (sampler_core, readout_mux, bias, ota, phase_gen), their shared helpers and row generator, and the switch cell |
 | `benches/` | ngspice decks, their post script, the sequencer's d_cosim wrapper, and the model and agreement benches with their block runs |
 | `tcl/molar/` | phase and pedestal arithmetic used by the post script |
-| `tests/` | tcltest cases of that arithmetic, of the readout fit and of the model, with their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | tcltest cases of that arithmetic, of the readout fit, of the model and of the island coupling deck, with their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `scripts/` | Yosys script, gate netlist to SPICE, finger merge of the extracted netlists, layout pictures, datasheet plots, crossed corners |
 | `signoff/` | sign-off configurations of the channel and of each drawn block (sampler_core with readout_mux, bias, ota, phase_gen), the locked limits, the corners shared by the blocks without locked limits, and the pending list |
 | `doc/` | datasheet, design notes and the design review table |

@@ -151,7 +151,7 @@ Power at typical on vdd (amplifier, bias and reference, switches) and on vdd_d (
 
 ![sampler_core layout](sampler_core_layout.png)
 
-sampler_core, 119.6 by 361.4 um, drawn by layout/sampler_core.tcl: sixteen 125 fF unit capacitors in common centroid inside a ring of dummies, the sampling switches on the vin side and the bottom-plate switches with their drivers on the vcm side.
+sampler_core, 119.6 by 352.9 um, drawn by layout/sampler_core.tcl: sixteen 125 fF unit capacitors in common centroid inside a ring of dummies, the sampling switches on the vin side and the bottom-plate switches with their drivers on the vcm side.
 
 ![readout_mux layout](readout_mux_layout.png)
 

@@ -45,8 +45,30 @@ Each note is a failure met while building the channel and drawing its core, with
 - **The kit deck found pSD.i, pSD.j and M2.b on generator devices.** The generator's guard ring sat too close to the gate end when only bottom gate contacts are drawn, a gate strap at the centre of a multi-finger gate bar left a 0.055 um notch, and on 0.5 um devices the drain metal came within 0.105 um of the gate pad. Every device now has `set_y_to_guard 0.55` and `gate_to_polycont 0.35`, and the strap sits under the first gate contact.
 - **Opposite islands coupled by 15 to 16 fF.** The first floorplan ran two TopMetal2 straps per column with unshielded nested loops, so each island's step when its switch opened moved the charge held on the other. The nominal p0 - p2 of the core was 0.8 mV against 0.02 mV on the schematic. The islands were rebuilt on a 4 um grid with vss lines between them and shield loops between the nested loops, which brings island-to-island coupling to 1.4 fF at most.
 - **Full-length Metal3 tracks slowed the tracking.** Tracks running the whole height of the switch cell put 40 to 47 fF on the boosted gate and the boost node, which weakened the boost, and tau at slow rose to 538 ps. Each track now ends at its last connection and the devices were reordered: 22 fF, and 396 ps at slow (`signoff sim ... tracking`, extracted).
-- **Equal island lengths did not give equal capacitance.** The islands extracted at 64.5, 51.3, 69.0 and 60.3 fF, because each stub ran beside its own exit and faced vss on one side only. Each stub now runs two lanes from its exit behind a vss line, with TopMetal1 vss strips under exits and stubs. The islands now extract within 1.3 fF of each other with no trim.
+- **Equal island lengths did not give equal capacitance.** The islands extracted at 64.5, 51.3, 69.0 and 60.3 fF, because each stub ran beside its own exit and faced vss on one side only. Each stub now runs two lanes from its exit behind a vss line, with TopMetal1 vss strips under exits and stubs. The islands then extracted within 1.3 fF of each other with no trim.
 - **Matched islands made the systematic pedestal worse.** Once the islands matched, the core's I mean went to -0.45 mV and its Q mean to -0.35 mV at typical, because the top-plate wiring (37 to 48 fF) sets how the sampling switch's charge divides between top plate and island (about +0.07 mV per fF of top plate and -0.08 mV per fF of island). A Metal4 trim plate on three of the output drops, sized from the extraction, brings the top plates within 0.3 fF of each other.
+- **Islands still coupled to the other bins' plates by up to 2.7 fF.** Each lower pair's strap ran down a column gap past units of two other bins with nothing under it, and bin 1's strap had no vss line on its right below the middle row gap, where bin 3's tabs end. Counted over the plates of the bins read before it, island 1 saw 0.93 fF and island 3 2.71 fF, which made the channel's pedestal grow with the readout slot (see "Open points"). A 4 um TopMetal1 line on vss now runs in every column gap under the straps, and the shield inside bin 1's loop continues down to the lanes below the array. Every lower pair's strap has the same shields at the same offset, and because the straps lie in bin order 0 1 3 2 at a 16 um pitch, the lines under opposite bins' straps mirror each other about their centre. At equal TopMetal2 length the islands then extracted at 78.65, 79.27, 77.64 and 79.66 fF, because bin 1's and bin 3's straps gained a vss line beside them and the old spread of 1.3 fF remained. Each stub now has a length correction taken from the extraction (a stub carries about 0.19 fF per um), and the top-plate trims are re-sized to 30, 66, 0 and 23 um2. The tracking time constant moved from 234.45 to 234.64 ps at typical and from 377.79 to 377.87 ps at slow (`signoff sim signoff/molar_bins.toml tracking --corner typical,slow`). Magic's extraction of the core, wiring capacitance in fF:
+
+  | Before and after the shields | Bin 0 | Bin 1 | Bin 2 | Bin 3 |
+  |---|---|---|---|---|
+  | Island to the plates of bins read before it, before | 0 | 0.929 | 0.261 | 2.711 |
+  | the same, after | 0 | 0.054 | 0.017 | 0.037 |
+  | Island to every other bin's plates, before | 1.533 | 2.534 | 1.136 | 2.711 |
+  | the same, after | 0.091 | 0.082 | 0.017 | 0.037 |
+  | Island in all, before | 74.15 | 73.73 | 73.22 | 74.49 |
+  | the same, after | 76.27 | 76.38 | 76.35 | 76.35 |
+  | Top plate in all, before | 48.42 | 48.34 | 48.19 | 48.46 |
+  | the same, after | 51.39 | 51.41 | 51.33 | 51.36 |
+
+  The first two rows are what the island_coupling bench prints, alike at every corner (`signoff sim signoff/sampler_core.toml island_coupling --corner typical,slow,fast`). The core's pedestal rows over 16 samples moved as follows, in mV (`signoff run signoff/sampler_core.toml`, and before it `signoff sim signoff/sampler_core.toml core_pedestal --corner typical,slow,fast` on the previous layout):
+
+  | Corner | I sigma | Q sigma | I mean | Q mean |
+  |---|---|---|---|---|
+  | typical | 0.143 to 0.096 | 0.082 to 0.070 | -0.136 to -0.091 | -0.059 to -0.142 |
+  | slow | 0.080 to 0.053 | 0.044 to 0.039 | -0.096 to -0.066 | -0.045 to -0.106 |
+  | fast | 0.227 to 0.149 | 0.127 to 0.117 | -0.235 to -0.166 | -0.117 to -0.228 |
+
+  The Q mean of the core alone grew, for a reason outside the islands (see "Open points").
 - **The readout mux's estimated loads were low.** Drawn, sum carries 37 fF (estimate 20 fF), vout 72 fF (50 fF) and each rd line about 50 fF (10 fF). The reset margin and spread above hold with the drawn mux in the channel.
 - **Smaller slips.** A Metal5 shield wider than 30 um broke the slit rule and is split into strips. A shield link beside an island's via stack shorted the island to vss in LVS. The mux's lower vss line landed on the switches' output metal and shorted vss to sum and vout. TopMetal1 strips reached the array's dummy row (TM1.b). Each was moved.
 - **Magic's extraction split every finger into a device of its own.** The core's 128 devices became 256 and the channel's transistor benches cost 60 % more (the function bench at fast 206 CPU-seconds against 126 on the schematic). Merging the parallel fingers of the same netlist brought it to 121 s. The project now writes its own extraction of the drawn blocks, with each multi-finger device as one instance of the schematic's width and finger count and the drawn junction areas summed onto it. Copies with m would have shared one mismatch draw sized for one finger. The function bench at fast then takes 137 CPU-seconds. Two kit rules make the merged netlist differ from the one with a device per finger. The kit divides the outer fringe capacitance by ng, so a merged 12 um switch has about 2 fF less gate overlap on each side, the driver delay is 7 ps shorter and the bins sit 12 mV lower at fast (common to every bin). The kit also draws the channel length once per instance, so a merged device keeps one finger's length mismatch, and the core's pedestal sigma is 2.6 to 3 times that of the per-finger netlist (I at typical 0.143 against 0.055 mV), close to the schematic's (0.109 mV). We sign off on the merged netlist, the pessimistic one and the kit's model of the drawn device.
@@ -141,7 +163,8 @@ With the quieter amplifier and every block drawn, the noise and loop benches wer
 
 These miss a target of the plan or of the design review. Every locked row is met, and only the sampled-noise stretch row is missed. Figures are from `.ci/run` on commit 659d9a1 unless a line names another run.
 
-- **Pedestal mean of the Q axis at fast.** Over 16 samples it is -0.392 mV against the 0.35 mV asked for (I -0.049 mV), and the drawn core alone gives -0.117 mV. Most of what the channel adds is a pedestal that grows with the readout slot. After bin j is read, its output switch opens with the island switch, and its turn-off charge leaves the floating pair of plates about 100 mV below vcm (island 3 at 0.497 V after its read, model readout run at typical). An island k that is still to be read takes C_jk times that step through the drawn core's island-to-island capacitance (isl1 to isl3 1.41 fF, isl0 to isl1 0.91 fF, isl2 to isl3 0.85 fF, the others about 0.2 fF), so a later slot reads higher. Bin 3 has three read neighbours and bin 1 one, so Q = (x1 - x3)/sqrt 2 goes negative while I stays small. In the model's fifth readout run at typical (bin 3 read first at 0.8 V, then bins 0 to 2 at vcm), bins 1 and 2 read 0.44 and 0.18 mV above bin 0. Without the 15 cross-bin island capacitances of the extraction they read 0.03 mV above it, and without isl1 to isl3 alone bin 1 reads 0.15 mV above. A nominal pedestal run at fast gives bins at 0, +0.30, +0.11 and +1.02 mV from bin 0 in frame 1 and 0, +0.13, +0.22 and +0.59 mV in frame 2 (Q -0.51 and -0.32 mV), so frame 1 also carries up to 0.27 mV per bin of unsettled start-up at fast, against 0.03 mV at typical. That part is not traced further. The pedestal is fixed pattern per slot, which the rotation mode of the next step averages out. A lower island-to-island capacitance in the core, or an island switch that opens after the output switch, would remove it at the source. The sigma (0.184 mV) is far inside its 0.8 mV row.
+- **Pedestal mean of the Q axis at fast.** Over 16 samples it is -0.392 mV against the 0.35 mV asked for (I -0.049 mV), and the drawn core alone gives -0.117 mV. Most of what the channel adds is a pedestal that grows with the readout slot. After bin j is read, its output switch opens with the island switch, and its turn-off charge leaves the floating pair of plates about 100 mV below vcm (island 3 at 0.497 V after its read, model readout run at typical). An island k that is still to be read takes C_jk times that step through the drawn core's island-to-island capacitance (isl1 to isl3 1.41 fF, isl0 to isl1 0.91 fF, isl2 to isl3 0.85 fF, the others about 0.2 fF), so a later slot reads higher. Bin 3 has three read neighbours and bin 1 one, so Q = (x1 - x3)/sqrt 2 goes negative while I stays small. In the model's fifth readout run at typical (bin 3 read first at 0.8 V, then bins 0 to 2 at vcm), bins 1 and 2 read 0.44 and 0.18 mV above bin 0. Without the 15 cross-bin island capacitances of the extraction they read 0.03 mV above it, and without isl1 to isl3 alone bin 1 reads 0.15 mV above. A nominal pedestal run at fast gives bins at 0, +0.30, +0.11 and +1.02 mV from bin 0 in frame 1 and 0, +0.13, +0.22 and +0.59 mV in frame 2 (Q -0.51 and -0.32 mV), so frame 1 also carries up to 0.27 mV per bin of unsettled start-up at fast, against 0.03 mV at typical. That part is not traced further. The pedestal is fixed pattern per slot, which the rotation mode of the next step averages out. A lower island-to-island capacitance in the core, or an island switch that opens after the output switch, would remove it at the source. The sigma (0.184 mV) is far inside its 0.8 mV row. The islands are now shielded (see "Layout and extraction"). A nominal pedestal run of the channel now gives frame-1 bins within 0.010, 0.080 and 0.074 mV of their mean at typical, slow and fast, against 0.163, 0.030 and 0.421 mV before, with Q at +0.012, +0.078 and +0.021 mV against -0.126, -0.006 and -0.296 mV (`signoff sim signoff/molar_bins.toml pedestal --samples 0` on both layouts). At fast the bins now read 0, +0.12, +0.09 and +0.09 mV from bin 0. The mean over 16 samples has not been rerun.
+- **Top plates couple to each other in the core.** The extraction gives top1 to top3 4.21 fF, top2 to top3 3.86 fF, top0 to top2 3.74 fF, top0 to top3 1.56 fF and top0 to top1 1.06 fF. In the core's own pedestal bench, which reads the plates half a cycle after bin 3's sampling switch opens, each sampling switch's turn-off step reaches the held top plates of the bins sampled before it, so bin 3 reads highest. Before the island shields the islands' coupling raised bins 0 to 2 and hid part of this. With the shields the nominal pedestals are 4.288, 4.385, 4.396 and 4.579 mV at typical (Q -0.137 mV), and with those five capacitances moved to vss at both ends of each they are 4.602, 4.592, 4.584 and 4.583 mV, and within 0.07 mV of each other at fast (`signoff sim` of core_pedestal with `--samples 0` on an edited copy of the extracted netlist). The channel's nominal bins above do not show it, so the top plates stay as drawn.
 - **Sampled noise.** The stretch row is met at typical and slow and missed at fast (148.2, 128.9 and 171.3 uV on the quieter amplifier, see "Bias and amplifier"), and missed at five of the seven crossed corners. The readout share at fast is 131.0 uV against the about 103 uV that the row leaves it. Of that share, 38.6 uV at fast is the island switch's gate leakage noise, integrated by .noise down to the 10 kHz pole of the 30 Mohm that sets sum, far below what a 69 ns readout can collect; without it the fast figure would still be about 162 uV. Readout slots of 24 cycles are the lever left.
 - **Reset spread at the crossed corners.** No row covers it. A scratch reset transient with the drawn mux gave 0.85 mV at ss, 1.08 V, 85 C with amplifier A3 (1.75 mV with the amplifier before it), against 0.3 mV at the locked corners.
 - **CPU.** The whole `.ci/run` on commit 118db30 took 406.9 CPU-minutes and 55.2 minutes on 8 cores of this machine, against 200 and 30. The same kind of run took 220 CPU-minutes on commit 659d9a1 on a machine whose cores run ngspice about 1.7 times faster, and under full load every run here takes about 40 % longer than alone. Whole-channel runs cost about 1.7 s per clocked cycle under load, and 90 % of a pedestal run's analysis time is the matrix load, the evaluation of the kit's PSP devices (`rusage all` on a pedestal deck at typical: 50.7 of 56.5 s). The pedestal runs (48 of 89 cycles, 135 CPU-minutes), the sampling-instant runs (51 of 18 cycles at reltol 1e-4, 74 CPU-minutes) and the phase runs (3 of 810 cycles, 71 CPU-minutes) take 70 % of it. None of these can drop a run or a cycle without dropping a check or a sample, and the design notes above show why their tolerances stay. The function bench now reads frame 1 after a settle with the clock stopped (90 clocked cycles instead of 170) and the agreement bench's model runs no noise block. The step that follows moves the rotated pedestal onto the core alone and lets the function bench wake from power-down, which the plan counts on.
