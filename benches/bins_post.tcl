@@ -25,20 +25,27 @@ proc main {mode path} {
             set frequency [molar::value $values frequency]
             set offsets {}
             for {set frame 1} {$frame <= [molar::value $values frames]} {incr frame} {
-                set offset [molar::offset [molar::bins $values frame${frame}_] $frequency \
+                lappend offsets [molar::offset [molar::bins $values frame${frame}_] $frequency \
                     [molar::value $values frame${frame}_delay] [molar::value $values frame${frame}_t0]]
-                lappend offsets $offset
-                figure offset_frame${frame}_deg $offset
             }
             set summary [molar::summary $offsets]
+
+            # frame 2, the first after a step, against the next frame at the same delay
+            if {[molar::value $values repeat_delay] != [molar::value $values frame2_delay]} {
+                error "the repeated frame is not at frame 2's delay"
+            }
+            set repeated [molar::offset [molar::bins $values repeat_] $frequency \
+                [molar::value $values repeat_delay] [molar::value $values repeat_t0]]
+            set step_repeat [expr {abs([molar::wrap [expr {$repeated - [lindex $offsets 1]}]])}]
+
+            set frame 0
+            foreach offset $offsets {
+                figure offset_frame[incr frame]_deg $offset
+            }
             figure mean_offset_deg [dict get $summary mean]
             figure mean_lag_deg [dict get $summary lag]
             figure max_error_deg [dict get $summary max_error]
-
-            # the frame after a step against the next one at the same delay
-            set repeated [molar::offset [molar::bins $values repeat_] $frequency \
-                [molar::value $values repeat_delay] [molar::value $values repeat_t0]]
-            figure step_repeat_deg [expr {abs([molar::wrap [expr {$repeated - [lindex $offsets 0]}]])}]
+            figure step_repeat_deg $step_repeat
         }
         pedestal {
             set pedestal [molar::pedestal {*}[molar::bins $values ""]]

@@ -170,6 +170,67 @@ foreach {name file message} {
     } -result {1 1 0}
 }
 
+# A phase bench's values file: eight frames 45 degrees apart from 22.5 degrees, each bin read with
+# the given offset, and the repeat of frame 2 at repeat_delay (frame 2's delay unless given)
+proc phase_values {offsets repeat {repeat_delay ""}} {
+    global frequency t0
+    set lines [list "frequency = $frequency" "frames = [llength $offsets]"]
+    set frame 0
+    foreach offset $offsets {
+        set phi [expr {22.5 + 45.0 * $frame}]
+        incr frame
+        lappend lines "frame${frame}_delay = [delay_for $phi]" "frame${frame}_t0 = $t0"
+        foreach k {0 1 2 3} x [bins_for [expr {$phi + $offset}]] {
+            lappend lines "frame${frame}_x$k = $x"
+        }
+    }
+    if {$repeat_delay eq ""} {
+        set repeat_delay [delay_for 67.5]
+    }
+    lappend lines "repeat_delay = $repeat_delay" "repeat_t0 = $t0"
+    foreach k {0 1 2 3} x [bins_for [expr {67.5 + $repeat}]] {
+        lappend lines "repeat_x$k = $x"
+    }
+    return [makeFile [join $lines \n] phase_values.txt]
+}
+
+proc figures {output} {
+    set result [dict create]
+    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set result $name $value
+    }
+    return $result
+}
+
+set offsets {0.2 0.3 -0.4 0.0 0.1 0.2 -0.1 0.5}
+
+test post-phase-1 {figures of the phase bench, the repeat after frame 2} -match near -body {
+    lassign [run_post phase [phase_values $offsets 0.32]] code output
+    set f [figures $output]
+    list $code [dict get $f offset_frame3_deg] [dict get $f mean_offset_deg] [dict get $f mean_lag_deg] \
+        [dict get $f max_error_deg] [dict get $f step_repeat_deg]
+} -result {0 -0.4 0.1 0.1 0.5 0.02}
+
+test post-phase-2 {a repeat below frame 2's offset gives a positive step_repeat_deg too} -match near -body {
+    lassign [run_post phase [phase_values $offsets 0.27]] code output
+    list $code [dict get [figures $output] step_repeat_deg]
+} -result {0 0.03}
+
+test post-phase-3 {a repeat at another delay than frame 2's fails with no figure} -body {
+    lassign [run_post phase [phase_values $offsets 0.3 [delay_for 22.5]]] code output
+    list $code [string match "*not at frame 2's delay*" $output] [regexp {_deg =} $output]
+} -result {1 1 0}
+
+test post-phase-4 {a missing repeat bin fails with no figure} -body {
+    set path [phase_values $offsets 0.3]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    makeFile [regsub -line {^repeat_x2 = .*$} $text ""] phase_values.txt
+    lassign [run_post phase $path] code output
+    list $code [string match "*repeat_x2 is missing*" $output] [regexp {_deg =} $output]
+} -result {1 1 0}
+
 test post-mode {an unknown mode fails} -body {
     lindex [run_post frequency [file join $cases values_good.txt]] 0
 } -result 1

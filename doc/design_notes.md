@@ -144,11 +144,11 @@ These miss a target of the plan or of the design review. Every locked row is met
 - **Pedestal mean of the Q axis at fast.** Over 16 samples it is -0.392 mV against the 0.35 mV asked for (I -0.049 mV), and the drawn core alone gives -0.117 mV. Most of what the channel adds is a pedestal that grows with the readout slot. After bin j is read, its output switch opens with the island switch, and its turn-off charge leaves the floating pair of plates about 100 mV below vcm (island 3 at 0.497 V after its read, model readout run at typical). An island k that is still to be read takes C_jk times that step through the drawn core's island-to-island capacitance (isl1 to isl3 1.41 fF, isl0 to isl1 0.91 fF, isl2 to isl3 0.85 fF, the others about 0.2 fF), so a later slot reads higher. Bin 3 has three read neighbours and bin 1 one, so Q = (x1 - x3)/sqrt 2 goes negative while I stays small. In the model's fifth readout run at typical (bin 3 read first at 0.8 V, then bins 0 to 2 at vcm), bins 1 and 2 read 0.44 and 0.18 mV above bin 0. Without the 15 cross-bin island capacitances of the extraction they read 0.03 mV above it, and without isl1 to isl3 alone bin 1 reads 0.15 mV above. A nominal pedestal run at fast gives bins at 0, +0.30, +0.11 and +1.02 mV from bin 0 in frame 1 and 0, +0.13, +0.22 and +0.59 mV in frame 2 (Q -0.51 and -0.32 mV), so frame 1 also carries up to 0.27 mV per bin of unsettled start-up at fast, against 0.03 mV at typical. That part is not traced further. The pedestal is fixed pattern per slot, which the rotation mode of the next step averages out. A lower island-to-island capacitance in the core, or an island switch that opens after the output switch, would remove it at the source. The sigma (0.184 mV) is far inside its 0.8 mV row.
 - **Sampled noise.** The stretch row is met at typical and slow and missed at fast (148.2, 128.9 and 171.3 uV on the quieter amplifier, see "Bias and amplifier"), and missed at five of the seven crossed corners. The readout share at fast is 131.0 uV against the about 103 uV that the row leaves it. Of that share, 38.6 uV at fast is the island switch's gate leakage noise, integrated by .noise down to the 10 kHz pole of the 30 Mohm that sets sum, far below what a 69 ns readout can collect; without it the fast figure would still be about 162 uV. Readout slots of 24 cycles are the lever left.
 - **Reset spread at the crossed corners.** No row covers it. A scratch reset transient with the drawn mux gave 0.85 mV at ss, 1.08 V, 85 C with amplifier A3 (1.75 mV with the amplifier before it), against 0.3 mV at the locked corners.
-- **CPU.** The whole `.ci/run` on commit 118db30 took 406.9 CPU-minutes and 55.2 minutes on 8 cores of this machine, against 200 and 30. The same kind of run took 220 CPU-minutes on commit 659d9a1 on a machine whose cores run ngspice about 1.7 times faster, and under full load every run here takes about 40 % longer than alone. Whole-channel runs cost about 1.7 s per clocked cycle under load, and 90 % of a pedestal run's analysis time is the matrix load, the evaluation of the kit's PSP devices (`rusage all` on a pedestal deck at typical: 50.7 of 56.5 s). The pedestal runs (48 of 89 cycles, 135 CPU-minutes), the sampling-instant runs (51 of 18 cycles at reltol 1e-4, 74 CPU-minutes) and the phase runs (3 of 810 cycles, 71 CPU-minutes) take 70 % of it. None of these can drop a run or a cycle without dropping a check or a sample, and the design notes above show why their tolerances stay. The function bench now reads frame 1 after a settle with the clock stopped (90 clocked cycles instead of 170) and the agreement bench's model runs no noise block. The step that follows moves the rotated pedestal onto the core alone and lets the function bench wake from power-down, which the plan counts on.
+- **CPU.** The whole `.ci/run` on commit 118db30 took 406.9 CPU-minutes and 55.2 minutes on 8 cores of this machine, against 200 and 30. The same kind of run took 220 CPU-minutes on commit 659d9a1 on a machine whose cores run ngspice about 1.7 times faster, and under full load every run here takes about 40 % longer than alone. Whole-channel runs cost about 1.7 s per clocked cycle under load, and 90 % of a pedestal run's analysis time is the matrix load, the evaluation of the kit's PSP devices (`rusage all` on a pedestal deck at typical: 50.7 of 56.5 s). The pedestal runs (48 of 89 cycles, 135 CPU-minutes), the sampling-instant runs (51 of 18 cycles at reltol 1e-4, 74 CPU-minutes) and the phase runs (3 of 810 cycles, 71 CPU-minutes) take 70 % of it. None of these can drop a run or a cycle without dropping a check or a sample, and the design notes above show why their tolerances stay. The function bench now reads frame 1 after a settle with the clock stopped (90 clocked cycles instead of 170) and the agreement bench's model runs no noise block. The phase bench settles the same way in place of its warm-up frame and runs nine frames (730 clocked cycles instead of 810): 22.5 degrees, then 67.5 degrees twice, whose difference is step_repeat_deg, then the other six delays. After the settle no top plate holds another delay, so the repeat is taken after the first 45 degree step. At typical it gave a max error of 0.048 degree, a mean lag of 0.880 degree and a step repeat of 0.018 degree in 19.3 CPU-minutes, with five to six other runs on the machine (`signoff sim signoff/molar_bins.toml phase --corner typical -j 1`). The step that follows moves the rotated pedestal onto the core alone and lets the function bench wake from power-down, which the plan counts on.
 - **v(vcm) at the sampling instants.** The four values spread by 2.2 to 2.5 mV with the sine input, against the review's 50 uV. The spread is the tracking current C dvin/dt through the bench's 100 ohm on vcm, a delay of about 50 ps common to every bin that the mean lag contains.
 - **Tracking time constant.** On the drawn core tau is 234.5 ps at typical (`signoff sim ... tracking`, merged netlist on commit a8ddcd6) and about 396 ps at slow (per-finger extraction), against the plan's 150 and 200 ps. The mean lag is 1.01, 1.38 and 0.90 degree against 2.0.
 - **Oxide on switching edges.** In the bootstrapped cell the worst transient is VDD + 84 mV across M3's gate and drain at fast, because the boost capacitor's bottom plate undershoots to -0.08 V at turn-off. Settled voltages stay within VDD.
-- **Start-up.** After power-up the bias takes about half a microsecond to settle from the 10 uA reference, and the amplifier about 100 ns to come off the rail, so the first frame after rst_n is a warm-up in the phase and droop benches. The pedestal, function, power and agreement benches start their clock at 600 ns instead and read frame 1. signoff notes that the operating point of the whole-channel and sampling-instant benches converges only by ngspice's transient fallback, because the boost and hold nodes float at DC. These benches start from a supply ramp and measure only after a warm-up frame, a reset phase or a settled bias.
+- **Start-up.** After power-up the bias takes about half a microsecond to settle from the 10 uA reference, and the amplifier about 100 ns to come off the rail, so the first frame after rst_n is a warm-up in the droop bench. The pedestal, function, phase, power and agreement benches start their clock at 600 ns instead and read frame 1. signoff notes that the operating point of the whole-channel and sampling-instant benches converges only by ngspice's transient fallback, because the boost and hold nodes float at DC. These benches start from a supply ramp and measure only after a warm-up frame, a reset phase or a settled bias.
 - **Channel gain.** The gain from vin to vout is 0.980 to 0.983 over the corners (readout block runs of the model bench), so a 0.2 V amplitude reads as 0.196 V. It is common to every bin and does not move the phase. Its cause is 9.08 fF of wiring between sum and vout in the drawn mux, where the reset switch's six source and drain fingers alternate. That capacitance holds no charge after the reset, and in the readout it takes C_sv (vout - vcm) from the island, so the gain is C/(C + C_sv) = 0.983 with the hold node's 546 fF. With that one capacitance removed from the extracted netlist, the model's first readout run at typical gives a gain of 0.998 instead of 0.980. The remaining 0.2 % is the loop gain of 57 to 59 dB. We leave the mux as drawn, because the loss is common to every bin.
 
 The frames after a phase step, 0.056 degree apart at fast on commit a8ddcd6, are now 0.009, 0.016 and 0.048 degree apart, inside the review's 0.05.
