@@ -96,6 +96,20 @@ Each note is a failure met while building the channel and drawing its core, with
 - **The first sampling-instant bench mixed the top plate's charge into the island's.** top - isl after both plates float still carries about 4 % of the top plate's movement, because the island also sees its parasitic capacitance, which read as 280 ps. The bench now takes the island charge as isl - g top, with g from the same two periods. vcm (100 ohm, 10 pF) had not settled to the tracking current when the ramp started 3 ns ahead, so the ramp now starts before the switch closes. At the default reltol one mismatch sample's instants moved by up to 3.5 ps with the ramp's slope, and the bench runs at reltol 1e-4.
 - **The noise bench left out the reset share.** When rst opens, sum keeps the unity-gain reset's noise on its own capacitance, and the readout moves that charge onto the hold capacitor, so it reaches vout as Csum/C times the noise frozen on sum. Neither .noise run saw it: the tracking run reads the hold node and the readout run sets sum by a noiseless resistor. A third .noise run now closes rst alone and reads sum, and the bench scales it by the summing node's capacitance, measured at 1 GHz with every switch open (215 fF at typical, 238 fF at 10 MHz, where the amplifier's gain multiplies the reset switch's overlap), over the hold node's. It refuses a reset share below sqrt(kT Csum)/C, as it refuses a tracking share below kT/C. With the amplifier of that time the shares were 87.6, 90.8 and 156.8 uV at typical, 74.1, 76.2 and 135.9 uV at slow and 100.2, 108.3 and 181.9 uV at fast, so the sampled noise rose from 179.6, 154.8 and 207.7 to 201.3, 172.5 and 234.2 uV (`signoff sim signoff/molar_bins.toml noise`, extracted core and mux). The reset noise on sum is 230 uV at typical, about equal parts the reset switch's kT/Csum and the amplifier's own noise in unity gain.
 - **The core pedestal bench tracked bin 0 twice.** Its phase sources repeated every 8 cycles, so bin 0 tracked again before its hold was read. They are now single pulses over the second acquisition period, enough for a DC input.
+- **The sampling-instant bench keeps reltol 1e-4, because no cheaper deck repeats its instants within 0.05 ps.** Its instants are converged to about 0.1 ps only. Against the same deck at reltol 2e-5 they come 0.04 to 0.12 ps early at typical, 0.02 to 0.13 ps at slow sample 1 and 0.02 to 0.15 ps at fast, and every change of the time steps moves them by as much. Even enables from smooth B sources, which leave the circuit as it is, moved bin 3 by 0.095 ps. The variants below ran as ngspice on the deck that `signoff sim signoff/molar_bins.toml instants` writes, one setting changed at a time, at typical unless a row names another run, with other runs on the machine. The deck itself took 78, 70 and 78 CPU-seconds a run at typical, slow and fast (nominal and samples 1 to 4 with `-j 2`).
+
+| Variant | CPU per run | Instants against the deck's (ps) | Against reltol 2e-5 (ps) |
+|---|---|---|---|
+| the deck (reltol 1e-4) | 73 s | | -0.12 to -0.04 |
+| reltol 3e-4 | 57 s | -0.05 to +0.08 | -0.11 to 0.00 |
+| reltol 3e-4, slow sample 1 | 61 s | +0.42 to +0.72 | +0.36 to +0.70 |
+| trtol 14 | 55 s | -0.08 to +0.01 | -0.20 to -0.03 |
+| trtol 14, slow sample 1 | 74 s | +0.22 to +0.32 | +0.09 to +0.30 |
+| enables from smooth B sources | 78 s | -0.10 to +0.09 | -0.14 to +0.01 |
+| reltol 5e-5 | 97 s | +0.09 to +0.13 | +0.01 to +0.05 |
+| reltol 1e-5 | 145 s | +0.05 to +0.12 | -0.01 to +0.04 |
+
+  A steeper ramp gives no way out either. The tracking switch closes one cycle before the instant, and its step onto the held top plate leaves vcm (100 ohm, 10 pF, 1.09 ns) about 63 uV short of the 1.55 mV that the tracking current sets, so the instants carry about 2.4 ps of vcm settling. With 2 pF on vcm, which does settle, all four instants move by -2.41 to -2.47 ps at typical. That part is common to the bins and cancels in both skew rows. A ramp that stays within 0.4 to 0.8 V and runs linear from the switch's closing to the instant can be at most about 34 mV/ns (the deck uses 30). A steeper one must start later, which changes how far vcm has settled and moves every instant by a fraction of those 2.4 ps.
 
 ## Model and logic benches
 
