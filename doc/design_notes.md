@@ -118,6 +118,20 @@ Each note is a failure met while building the channel and drawing its core, with
 - **The first sampling-instant bench mixed the top plate's charge into the island's.** top - isl after both plates float still carries about 4 % of the top plate's movement, because the island also sees its parasitic capacitance, which read as 280 ps. The bench now takes the island charge as isl - g top, with g from the same two periods. vcm (100 ohm, 10 pF) had not settled to the tracking current when the ramp started 3 ns ahead, so the ramp now starts before the switch closes. At the default reltol one mismatch sample's instants moved by up to 3.5 ps with the ramp's slope, and the bench runs at reltol 1e-4.
 - **The noise bench left out the reset share.** When rst opens, sum keeps the unity-gain reset's noise on its own capacitance, and the readout moves that charge onto the hold capacitor, so it reaches vout as Csum/C times the noise frozen on sum. Neither .noise run saw it: the tracking run reads the hold node and the readout run sets sum by a noiseless resistor. A third .noise run now closes rst alone and reads sum, and the bench scales it by the summing node's capacitance, measured at 1 GHz with every switch open (215 fF at typical, 238 fF at 10 MHz, where the amplifier's gain multiplies the reset switch's overlap), over the hold node's. It refuses a reset share below sqrt(kT Csum)/C, as it refuses a tracking share below kT/C. With the amplifier of that time the shares were 87.6, 90.8 and 156.8 uV at typical, 74.1, 76.2 and 135.9 uV at slow and 100.2, 108.3 and 181.9 uV at fast, so the sampled noise rose from 179.6, 154.8 and 207.7 to 201.3, 172.5 and 234.2 uV (`signoff sim signoff/molar_bins.toml noise`, extracted core and mux). The reset noise on sum is 230 uV at typical, about equal parts the reset switch's kT/Csum and the amplifier's own noise in unity gain.
 - **The core pedestal bench tracked bin 0 twice.** Its phase sources repeated every 8 cycles, so bin 0 tracked again before its hold was read. They are now single pulses over the second acquisition period, enough for a DC input.
+- **The sampling-instant bench keeps reltol 1e-4, because no cheaper deck repeats its instants within 0.05 ps.** Its instants are converged to about 0.1 ps only. Against the same deck at reltol 2e-5 they come 0.04 to 0.12 ps early at typical, 0.02 to 0.13 ps at slow sample 1 and 0.02 to 0.15 ps at fast, and every change of the time steps moves them by as much. Even enables from smooth B sources, which leave the circuit as it is, moved bin 3 by 0.095 ps. The variants below ran as ngspice on the deck that `signoff sim signoff/molar_bins.toml instants` writes, one setting changed at a time, at typical unless a row names another run, with other runs on the machine. The deck itself took 78, 70 and 78 CPU-seconds a run at typical, slow and fast (nominal and samples 1 to 4 with `-j 2`).
+
+| Variant | CPU per run | Instants against the deck's (ps) | Against reltol 2e-5 (ps) |
+|---|---|---|---|
+| the deck (reltol 1e-4) | 73 s | | -0.12 to -0.04 |
+| reltol 3e-4 | 57 s | -0.05 to +0.08 | -0.11 to 0.00 |
+| reltol 3e-4, slow sample 1 | 61 s | +0.42 to +0.72 | +0.36 to +0.70 |
+| trtol 14 | 55 s | -0.08 to +0.01 | -0.20 to -0.03 |
+| trtol 14, slow sample 1 | 74 s | +0.22 to +0.32 | +0.09 to +0.30 |
+| enables from smooth B sources | 78 s | -0.10 to +0.09 | -0.14 to +0.01 |
+| reltol 5e-5 | 97 s | +0.09 to +0.13 | +0.01 to +0.05 |
+| reltol 1e-5 | 145 s | +0.05 to +0.12 | -0.01 to +0.04 |
+
+  A steeper ramp gives no way out either. The tracking switch closes one cycle before the instant, and its step onto the held top plate leaves vcm (100 ohm, 10 pF, 1.09 ns) about 63 uV short of the 1.55 mV that the tracking current sets, so the instants carry about 2.4 ps of vcm settling. With 2 pF on vcm, which does settle, all four instants move by -2.41 to -2.47 ps at typical. That part is common to the bins and cancels in both skew rows. A ramp that stays within 0.4 to 0.8 V and runs linear from the switch's closing to the instant can be at most about 34 mV/ns (the deck uses 30). A steeper one must start later, which changes how far vcm has settled and moves every instant by a fraction of those 2.4 ps.
 
 ## Model and logic benches
 
@@ -167,11 +181,11 @@ These miss a target of the plan or of the design review. Every locked row is met
 - **Top plates couple to each other in the core.** The extraction gives top1 to top3 4.21 fF, top2 to top3 3.86 fF, top0 to top2 3.74 fF, top0 to top3 1.56 fF and top0 to top1 1.06 fF. In the core's own pedestal bench, which reads the plates half a cycle after bin 3's sampling switch opens, each sampling switch's turn-off step reaches the held top plates of the bins sampled before it, so bin 3 reads highest. Before the island shields the islands' coupling raised bins 0 to 2 and hid part of this. With the shields the nominal pedestals are 4.288, 4.385, 4.396 and 4.579 mV at typical (Q -0.137 mV), and with those five capacitances moved to vss at both ends of each they are 4.602, 4.592, 4.584 and 4.583 mV, and within 0.07 mV of each other at fast (`signoff sim` of core_pedestal with `--samples 0` on an edited copy of the extracted netlist). The channel's nominal bins above do not show it, so the top plates stay as drawn.
 - **Sampled noise.** The stretch row is met at typical and slow and missed at fast (148.2, 128.9 and 171.3 uV on the quieter amplifier, see "Bias and amplifier"), and missed at five of the seven crossed corners. The readout share at fast is 131.0 uV against the about 103 uV that the row leaves it. Of that share, 38.6 uV at fast is the island switch's gate leakage noise, integrated by .noise down to the 10 kHz pole of the 30 Mohm that sets sum, far below what a 69 ns readout can collect; without it the fast figure would still be about 162 uV. Readout slots of 24 cycles are the lever left.
 - **Reset spread at the crossed corners.** No row covers it. A scratch reset transient with the drawn mux gave 0.85 mV at ss, 1.08 V, 85 C with amplifier A3 (1.75 mV with the amplifier before it), against 0.3 mV at the locked corners.
-- **CPU.** The whole `.ci/run` on commit 118db30 took 406.9 CPU-minutes and 55.2 minutes on 8 cores of this machine, against 200 and 30. The same kind of run took 220 CPU-minutes on commit 659d9a1 on a machine whose cores run ngspice about 1.7 times faster, and under full load every run here takes about 40 % longer than alone. Whole-channel runs cost about 1.7 s per clocked cycle under load, and 90 % of a pedestal run's analysis time is the matrix load, the evaluation of the kit's PSP devices (`rusage all` on a pedestal deck at typical: 50.7 of 56.5 s). The pedestal runs (48 of 89 cycles, 135 CPU-minutes), the sampling-instant runs (51 of 18 cycles at reltol 1e-4, 74 CPU-minutes) and the phase runs (3 of 810 cycles, 71 CPU-minutes) take 70 % of it. None of these can drop a run or a cycle without dropping a check or a sample, and the design notes above show why their tolerances stay. The function bench now reads frame 1 after a settle with the clock stopped (90 clocked cycles instead of 170) and the agreement bench's model runs no noise block. The step that follows moves the rotated pedestal onto the core alone and lets the function bench wake from power-down, which the plan counts on.
+- **CPU.** The whole `.ci/run` on commit 118db30 took 406.9 CPU-minutes and 55.2 minutes on 8 cores of this machine, against 200 and 30. The same kind of run took 220 CPU-minutes on commit 659d9a1 on a machine whose cores run ngspice about 1.7 times faster, and under full load every run here takes about 40 % longer than alone. Whole-channel runs cost about 1.7 s per clocked cycle under load, and 90 % of a pedestal run's analysis time is the matrix load, the evaluation of the kit's PSP devices (`rusage all` on a pedestal deck at typical: 50.7 of 56.5 s). The pedestal runs (48 of 89 cycles, 135 CPU-minutes), the sampling-instant runs (51 of 18 cycles at reltol 1e-4, 74 CPU-minutes) and the phase runs (3 of 810 cycles, 71 CPU-minutes) take 70 % of it. None of these can drop a run or a cycle without dropping a check or a sample, and the design notes above show why their tolerances stay. The function bench now reads frame 1 after a settle with the clock stopped (90 clocked cycles instead of 170) and the agreement bench's model runs no noise block. The phase bench settles the same way in place of its warm-up frame and runs nine frames (730 clocked cycles instead of 810): 22.5 degrees, then 67.5 degrees twice, whose difference is step_repeat_deg, then the other six delays. After the settle no top plate holds another delay, so the repeat is taken after the first 45 degree step. At typical it gave a max error of 0.048 degree, a mean lag of 0.880 degree and a step repeat of 0.018 degree in 19.3 CPU-minutes, with five to six other runs on the machine (`signoff sim signoff/molar_bins.toml phase --corner typical -j 1`). The step that follows moves the rotated pedestal onto the core alone and lets the function bench wake from power-down, which the plan counts on.
 - **v(vcm) at the sampling instants.** The four values spread by 2.2 to 2.5 mV with the sine input, against the review's 50 uV. The spread is the tracking current C dvin/dt through the bench's 100 ohm on vcm, a delay of about 50 ps common to every bin that the mean lag contains.
 - **Tracking time constant.** On the drawn core tau is 234.5 ps at typical (`signoff sim ... tracking`, merged netlist on commit a8ddcd6) and about 396 ps at slow (per-finger extraction), against the plan's 150 and 200 ps. The mean lag is 1.01, 1.38 and 0.90 degree against 2.0.
 - **Oxide on switching edges.** In the bootstrapped cell the worst transient is VDD + 84 mV across M3's gate and drain at fast, because the boost capacitor's bottom plate undershoots to -0.08 V at turn-off. Settled voltages stay within VDD.
-- **Start-up.** After power-up the bias takes about half a microsecond to settle from the 10 uA reference, and the amplifier about 100 ns to come off the rail, so the first frame after rst_n is a warm-up in the phase and droop benches. The pedestal, function, power and agreement benches start their clock at 600 ns instead and read frame 1. signoff notes that the operating point of the whole-channel and sampling-instant benches converges only by ngspice's transient fallback, because the boost and hold nodes float at DC. These benches start from a supply ramp and measure only after a warm-up frame, a reset phase or a settled bias.
+- **Start-up.** After power-up the bias takes about half a microsecond to settle from the 10 uA reference, and the amplifier about 100 ns to come off the rail, so the first frame after rst_n is a warm-up in the droop bench. The pedestal, function, phase, power and agreement benches start their clock at 600 ns instead and read frame 1. signoff notes that the operating point of the whole-channel and sampling-instant benches converges only by ngspice's transient fallback, because the boost and hold nodes float at DC. These benches start from a supply ramp and measure only after a warm-up frame, a reset phase or a settled bias.
 - **Channel gain.** The gain from vin to vout is 0.980 to 0.983 over the corners (readout block runs of the model bench), so a 0.2 V amplitude reads as 0.196 V. It is common to every bin and does not move the phase. Its cause is 9.08 fF of wiring between sum and vout in the drawn mux, where the reset switch's six source and drain fingers alternate. That capacitance holds no charge after the reset, and in the readout it takes C_sv (vout - vcm) from the island, so the gain is C/(C + C_sv) = 0.983 with the hold node's 546 fF. With that one capacitance removed from the extracted netlist, the model's first readout run at typical gives a gain of 0.998 instead of 0.980. The remaining 0.2 % is the loop gain of 57 to 59 dB. We leave the mux as drawn, because the loss is common to every bin.
 
 The frames after a phase step, 0.056 degree apart at fast on commit a8ddcd6, are now 0.009, 0.016 and 0.048 degree apart, inside the review's 0.05.
