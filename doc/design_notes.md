@@ -145,6 +145,13 @@ Each note is a failure met while building the channel and drawing its core, with
 - **The readout block run had no operating point with rst closed.** A closed bootstrapped switch has no boost charge at DC. Each readout run starts with rst open, sum and vout set by `.ic`, and closes rst at the frame start, so that slot 0 follows 20 cycles of reset as in back-to-back frames.
 - **The first readout levels put the fit's misfit into the bins' offsets.** With one gain and lopsided levels per bin, the fit left up to 0.34 mV (fast, sample 2) and pedestal0 - pedestal2 read -0.77 mV. A four-run variant moved the misfit into nl3 (0.059 per V squared) instead. The readout is now fitted over five runs, in which every bin sees +-0.1 and +-0.2 V and once vcm and no slot's level follows its predecessor's, with a gain per bin. Those gains agree within 0.05 %, and the model takes their mean. The worst residual is 0.14 to 0.26 mV on the nominal runs. Halving reltol on the readout runs moved the model's phase at 22.5 degrees by 0.002 degree.
 - **reltol 2e-4 in the sampling block run broke the operating point** at slow, sample 2 ("timestep too small"), and the run stopped on it as it must. It would have saved a fifth of that run's CPU. The run stays at the instants bench's 1e-4.
+- **The model lags the transistors by about 10 ps, from what happens after the sampling instant.** Model and transistor phase at 22.5 degrees differed by 0.042, 0.055 and 0.065 degree in the CI run on commit 118db30, and by 0.067, 0.083 and 0.067 degree once the islands were shielded (`signoff sim signoff/molar_bins.toml agreement`), nearly all of it a common offset: the model's mean over the full circle is 0.952 degree at typical against the phase bench's mean lag of 0.880. We traced it at typical on copies of the agreement's decks:
+  - Starting the clock at 1200 ns instead of 600 ns moved the channel's bins by 0.015 mV at most, and enables arriving 300 ps later moved them by 0.027 mV at most, so neither the bias's settling nor the sequencer's timing is the cause.
+  - The sampling is modelled right. The island charge isl - g top frozen at each instant gives 0.951 degree in the whole channel, 0.954 degree in a block deck of phase_gen, core and mux with the same sine (0.946 with the amplifier holding sum and vout), and the model's ramp instants give 0.952. The instants depend linearly on the input level (-128.6, -132.3 and -136.1 ps at 0.5, 0.6 and 0.7 V), which cancels in x0 - x2 and x1 - x3.
+  - Between PB_k opening and BS_k opening half a cycle later the island follows its top plate, so in a frame every island is held up to 120 mV away from vcm, in proportion to the input's slope at its instant. In the three cycles after the instant the frozen charge then moves by up to 0.1 mV with that offset, which is -0.016 degree, and the readout of an island held away from vcm adds -0.049 degree.
+  - The model's readout runs start every island at vcm, so neither term is in the model. The readout fit's worst residual also fell from 0.153 to 0.006 mV at typical with the shields, because the old island coupling carried each read bin's value into the islands still held.
+
+  A readout run with the islands set away from vcm, and a model term for the island's excursion between the two switches, would close most of the gap. The row allows 0.3 degree.
 
 ## Flow
 
