@@ -186,13 +186,15 @@ proc blocks::noise {} {
 }
 
 # READOUT
-# The amplifier, bias and mux read the core's hold capacitors, charged by .ic to known values
-# (top plate vcm + x, island vcm, as a bin holds vin - vcm), in the product's slot timing. rst and
+# The amplifier, bias and mux read the core's hold capacitors, charged by .ic to known values in
+# the product's slot timing. A bin holds x = vin - vcm at its instant, and its island then follows
+# the top plate by g until BS opens half a cycle later, so the plates start at vcm + x + e and
+# vcm + g e, with e the input's move over that half cycle. Ideally the read gives x whatever e is. rst and
 # rd come from sources through 100 ohm with 100 ps edges. The run starts with rst open, because the
 # boost capacitor of the reset switch has no charge at the operating point, and closes it at the
 # frame start, so that slot 0 follows 20 cycles of reset as in back-to-back frames. With a pre-read,
 # the previous frame's last slot reads bin 3 first, and the run ends after slot 2.
-proc blocks::readout_deck {levels preread} {
+proc blocks::readout_deck {levels excursions followed preread} {
     variable vcm
     set lead [expr {$preread ? 16 : 0}]
     set slots [expr {$preread ? {0 1 2} : {0 1 2 3}}]
@@ -252,8 +254,8 @@ Xmux vdd 0 top0 top1 top2 top3 isl0 isl1 isl2 isl3 sum vout vcm rd0 rd1 rd2 rd3 
 * HELD VALUES
 }
     set ic ".ic"
-    foreach k {0 1 2 3} x $levels {
-        append ic [format " v(top%d)=%.6g v(isl%d)=%s" $k [expr {$vcm + $x}] $k $vcm]
+    foreach k {0 1 2 3} x $levels e $excursions g $followed {
+        append ic [format " v(top%d)=%.6g v(isl%d)=%.6g" $k [expr {$vcm + $x + $e}] $k [expr {$vcm + $g*$e}]]
     }
     append deck "$ic\n.ic v(sum)=$vcm v(vout)=$vcm\n"
 
@@ -336,31 +338,32 @@ proc blocks::least_squares {rows targets} {
 }
 
 # Five readouts. Each slot k gives
-#   y_k - vcm = o_k + G_k x + a2 x^2 + a3 x^3 + c_k (y_(k-1) - vcm)
+#   y_k - vcm = o_k + G_k x + a2 x^2 + a3 x^3 + c_k (y_(k-1) - vcm) + r e
 # with o_k and G_k the bin's offset and gain through the mux, and slot 0 following the long reset
 # (the pre-read's output, or none). The bins' gains differ by a few tenths of a percent, which
 # the model's one gain cannot hold, so each bin gets its own in the fit. Otherwise the cubic and
 # the offsets would take it up. Each bin sees +-0.1 and +-0.2, and no slot's level follows its
-# predecessor's, so that the carry stays apart from the gain. The last run holds every bin at
-# vcm and pre-reads bin 3 at 0.2.
+# predecessor's, so that the carry stays apart from the gain. The excursions keep every top plate
+# inside the input range and take both signs at each level. The last run holds every bin at vcm
+# and pre-reads bin 3 at 0.2.
 namespace eval blocks {
     variable readout_runs {
-        {0.2 -0.1 0.1 0.2} 0
-        {-0.2 0.2 0.2 -0.2} 0
-        {0.1 0.1 -0.2 0.1} 0
-        {-0.1 -0.2 -0.1 -0.1} 0
-        {0.0 0.0 0.0 0.2} 1
+        {0.2 -0.1 0.1 0.2} {-0.06 0.08 -0.08 -0.03} 0
+        {-0.2 0.2 0.2 -0.2} {0.03 -0.06 -0.03 0.06} 0
+        {0.1 0.1 -0.2 0.1} {0.08 -0.08 0.06 -0.08} 0
+        {-0.1 -0.2 -0.1 -0.1} {-0.08 0.06 0.08 0.08} 0
+        {0.0 0.0 0.0 0.2} {0.0 0.0 0.0 0.0} 1
     }
 }
 
-proc blocks::readout {} {
+proc blocks::readout {followed} {
     variable readout_runs
     set measured {}
     set index 0
-    foreach {levels preread} $readout_runs {
+    foreach {levels excursions preread} $readout_runs {
         set name readout[incr index]
         simulate $name "molar-bins model block run, readout of known held values" \
-            [string map [list readout.values $name.values] [readout_deck $levels $preread]]
+            [string map [list readout.values $name.values] [readout_deck $levels $excursions $followed $preread]]
         lappend measured [values $name]
     }
     return [readout_fit $readout_runs $measured]
@@ -372,21 +375,22 @@ proc blocks::readout_fit {runs measured} {
     variable vcm
     set rows {}
     set targets {}
-    foreach {levels preread} $runs values $measured {
+    foreach {levels excursions preread} $runs values $measured {
         set previous 0.0
         if {$preread} {
             set previous [expr {[molar::value $values pre] - $vcm}]
         }
-        foreach k {0 1 2 3} x $levels {
+        foreach k {0 1 2 3} x $levels e $excursions {
             # the pre-read run ends before bin 3's own slot
             if {$preread && $k == 3} break
             set deviation [expr {[molar::value $values y$k] - $vcm}]
-            set row [lrepeat 14 0.0]
+            set row [lrepeat 15 0.0]
             lset row $k 1.0
             lset row [expr {4 + $k}] $x
             lset row 8 [expr {$x*$x}]
             lset row 9 [expr {$x*$x*$x}]
             lset row [expr {10 + $k}] $previous
+            lset row 14 $e
             lappend rows $row
             lappend targets $deviation
             set previous $deviation
@@ -406,7 +410,7 @@ proc blocks::readout_fit {runs measured} {
     }
     return [dict create offsets [lrange $fit 0 3] gains $gains gain $gain \
         nl2 [expr {[lindex $fit 8]/$gain}] nl3 [expr {[lindex $fit 9]/$gain}] \
-        carry [lrange $fit 10 13] residual_v $worst]
+        carry [lrange $fit 10 13] excursion [lindex $fit 14] residual_v $worst]
 }
 
 # HOLD
@@ -461,11 +465,11 @@ proc blocks::parameters {{noisy 1}} {
     if {$noisy} {
         set noise_uv [molar::value [noise] sampled_noise_uv]
     }
-    set readout [readout]
     set followed {}
     foreach k {0 1 2 3} {
         lappend followed [molar::value $sampling followed$k]
     }
+    set readout [readout $followed]
     set hold [hold $followed]
 
     set gain [dict get $readout gain]
@@ -501,6 +505,7 @@ proc blocks::parameters {{noisy 1}} {
     lappend lines [format "droop_mv_per_us %.6f" [expr {1e3*$droop}]] \
         [format "noise_uv %.4f" $noise_uv] \
         "seed $seed" \
+        [format "excursion_ratio %.8f" [dict get $readout excursion]] \
         [format "# readout fit: worst residual %.4f mV" [expr {1e3*[dict get $readout residual_v]}]] \
         "# bin gains [lmap value [dict get $readout gains] {format %.6f $value}]"
 

@@ -13,7 +13,7 @@ module channel_model #(
   output real        vout
 );
 
-  localparam int COUNT = 20;
+  localparam int COUNT = 21;
   localparam real PI = 3.14159265358979323846;
 
   // PARAMETERS
@@ -23,12 +23,12 @@ module channel_model #(
     "pedestal0_mv", "pedestal1_mv", "pedestal2_mv", "pedestal3_mv",
     "gain", "offset_mv", "nl2_per_v", "nl3_per_v2",
     "carry0_ratio", "carry1_ratio", "carry2_ratio", "carry3_ratio",
-    "droop_mv_per_us", "noise_uv", "seed"
+    "droop_mv_per_us", "noise_uv", "seed", "excursion_ratio"
   };
   real values[COUNT];
   bit  seen[COUNT];
 
-  real vcm, gain, offset, nl2, nl3, droop, noise;
+  real vcm, gain, offset, nl2, nl3, droop, noise, excursion_ratio;
   real instant[4], pedestal[4], carry[4];
   bit  ready = 1'b0;
   longint unsigned state;        // generator state, from the seed
@@ -152,6 +152,7 @@ module channel_model #(
       carry[k]    = values[13 + k];
     end
     state = 64'(longint'(values[19]));
+    excursion_ratio = values[20];
   endtask
 
   // GAUSSIAN GENERATOR
@@ -193,6 +194,7 @@ module channel_model #(
   real sample_time[4];
   real sample_x[4];
   real sample_noise[4];
+  real excursion[4] = '{0.0, 0.0, 0.0, 0.0};
   bit  fresh[4] = '{1'b0, 1'b0, 1'b0, 1'b0};
 
   task automatic take_sample(input int k);
@@ -200,6 +202,13 @@ module channel_model #(
     sample_time[k] = $realtime + instant[k];
     sample_x[k]    = source(sample_time[k]) - vcm;
     fresh[k]       = 1'b1;
+  endtask
+
+  // The island follows its top plate from the sampling instant until BS_k opens, and is held that
+  // far from vcm until it is read.
+  task automatic release_top(input int k);
+    if (!ready) return;
+    excursion[k] = source($realtime + instant[k]) - vcm - sample_x[k];
   endtask
 
   // READOUT
@@ -216,6 +225,7 @@ module channel_model #(
     x = x + nl2 * x * x + nl3 * x * x * x;
     carried = k == 0 ? offset : previous;   // slot 0 follows the long reset
     deviation = offset + pedestal[k] + gain * x + carry[k] * carried
+              + excursion_ratio * excursion[k]
               + droop * ($realtime - sample_time[k]) * 1.0e-3 + sample_noise[k];
     vout = vcm + deviation;
   endtask
@@ -223,6 +233,7 @@ module channel_model #(
   genvar k;
   for (k = 0; k < 4; k = k + 1) begin : bin_events
     always @(negedge phb[k]) take_sample(k);
+    always @(negedge phi[k]) release_top(k);
     always @(posedge rd[k])  read_bin(k);
     always @(negedge rd[k])  if (ready) previous = vout - vcm;
   end

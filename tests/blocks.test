@@ -5,18 +5,18 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches blocks.tcl]
 
 # Readout values that the fit's own form gives for the given parameters
-proc readout_values {offsets gains a2 a3 carry} {
+proc readout_values {offsets gains a2 a3 carry {ratio 0.0}} {
     set measured {}
-    foreach {levels preread} $blocks::readout_runs {
+    foreach {levels excursions preread} $blocks::readout_runs {
         set values [dict create]
         set previous 0.0
         if {$preread} {
             set previous 0.1934
             dict set values pre [expr {$blocks::vcm + $previous}]
         }
-        foreach k {0 1 2 3} x $levels {
+        foreach k {0 1 2 3} x $levels e $excursions {
             set deviation [expr {[lindex $offsets $k] + [lindex $gains $k]*$x + $a2*$x*$x + $a3*$x*$x*$x \
-                + [lindex $carry $k]*$previous}]
+                + [lindex $carry $k]*$previous + $ratio*$e}]
             dict set values y$k [expr {$blocks::vcm + $deviation}]
             set previous $deviation
         }
@@ -37,11 +37,18 @@ test fit-1 {the readout runs fix every term of the readout form} -body {
     set offsets {0.0071 0.0075 0.0069 0.0078}
     set gains {0.985 0.982 0.986 0.979}
     set carry {0.0002 -0.004 0.003 0.0061}
-    set fit [blocks::readout_fit $blocks::readout_runs [readout_values $offsets $gains -0.0021 0.0135 $carry]]
+    set fit [blocks::readout_fit $blocks::readout_runs [readout_values $offsets $gains -0.0021 0.0135 $carry -0.0027]]
     concat [dict get $fit offsets] [dict get $fit gains] [dict get $fit gain] \
         [expr {[dict get $fit nl2]*[dict get $fit gain]}] [expr {[dict get $fit nl3]*[dict get $fit gain]}] \
-        [dict get $fit carry] [dict get $fit residual_v]
-} -match near -result {0.0071 0.0075 0.0069 0.0078 0.985 0.982 0.986 0.979 0.983 -0.0021 0.0135 0.0002 -0.004 0.003 0.0061 0}
+        [dict get $fit carry] [dict get $fit excursion] [dict get $fit residual_v]
+} -match near -result {0.0071 0.0075 0.0069 0.0078 0.985 0.982 0.986 0.979 0.983 -0.0021 0.0135 0.0002 -0.004 0.003 0.0061 -0.0027 0}
+
+test fit-1b {an excursion term of either sign is told apart from the offsets and gains} -body {
+    set zero {0 0 0 0}
+    set up [blocks::readout_fit $blocks::readout_runs [readout_values $zero {1 1 1 1} 0 0 $zero 0.004]]
+    set down [blocks::readout_fit $blocks::readout_runs [readout_values $zero {1 1 1 1} 0 0 $zero -0.004]]
+    concat [dict get $up excursion] [dict get $down excursion] [dict get $up offsets] [dict get $down gains]
+} -match near -result {0.004 -0.004 0 0 0 0 1 1 1 1}
 
 test fit-2 {a missing slot value stops the fit} -body {
     set measured [readout_values {0 0 0 0} {1 1 1 1} 0 0 {0 0 0 0}]
@@ -50,7 +57,7 @@ test fit-2 {a missing slot value stops the fit} -body {
 } -returnCodes error -result {molar: y2 is missing}
 
 test fit-3 {levels that cannot tell the carry from the gain are refused} -body {
-    set runs {{0.2 -0.2 0.2 -0.2} 0 {-0.2 0.2 -0.2 0.2} 0}
+    set runs {{0.2 -0.2 0.2 -0.2} {0 0 0 0} 0 {-0.2 0.2 -0.2 0.2} {0 0 0 0} 0}
     set measured [lrange [readout_values {0 0 0 0} {1 1 1 1} 0 0 {0 0 0 0}] 0 1]
     blocks::readout_fit $runs $measured
 } -returnCodes error -match glob -result {readout fit: the levels do not fix parameter *}

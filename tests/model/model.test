@@ -32,6 +32,19 @@ test lag-2 {one frame keeps the lag where the bench phase wraps} -body {
     }
 } -result {1 1 1}
 
+# ISLAND EXCURSION
+# A read that keeps r of the input's move e over the half cycle from phb's fall to phi's fall looks
+# sampled later: atan(r sin d / (1 - r + r cos d)) with d the half cycle's angle at 20 MHz.
+test excursion-1 {an excursion ratio of +1 % turns the lag back and -1 % adds to it} -body {
+    set half [expr {2.0 * $pi * 20e6 * 3.125e-9}]
+    lmap name {model_excursion_up.txt model_excursion_down.txt} ratio {0.01 -0.01} {
+        set shift [expr {atan($ratio * sin($half) / (1.0 - $ratio + $ratio * cos($half))) * 180.0 / $pi}]
+        set figures [circle $name]
+        list [expr {abs([dict get $figures mean_offset_deg] - (1.80 - $shift)) <= 0.005}] \
+             [expr {[dict get $figures max_error_deg] < 1e-3}]
+    }
+} -result {{1 1} {1 1}}
+
 # NONLINEARITY
 test harmonic-1 {a third harmonic of 1 % is a phase ripple of 0.01 rad peak} -body {
     set figures [circle model_third_harmonic.txt]

@@ -151,7 +151,7 @@ Each note is a failure met while building the channel and drawing its core, with
   - Between PB_k opening and BS_k opening half a cycle later the island follows its top plate, so in a frame every island is held up to 120 mV away from vcm, in proportion to the input's slope at its instant. In the three cycles after the instant the frozen charge then moves by up to 0.1 mV with that offset, which is -0.016 degree, and the readout of an island held away from vcm adds -0.049 degree.
   - The model's readout runs start every island at vcm, so neither term is in the model. The readout fit's worst residual also fell from 0.153 to 0.006 mV at typical with the shields, because the old island coupling carried each read bin's value into the islands still held.
 
-  A readout run with the islands set away from vcm, and a model term for the island's excursion between the two switches, would close most of the gap. The row allows 0.3 degree.
+  The readout runs now start each island at vcm + g e and its top plate at vcm + x + e, with e the input's move over the half cycle (up to 80 mV), and the fit takes a common ratio r of e into the read (0.0020, 0.0018 and 0.0025 at typical, slow and fast). The model adds r e to each bin, with e from its own source between the bin's phb and phi edges. Agreement then came to 0.023, 0.044 and 0.009 degree (`signoff sim signoff/molar_bins.toml agreement`, shielded core). The charge that moves in the cycles after the instant (-0.016 degree at typical) is still not in the model.
 
 ## Flow
 
