@@ -108,7 +108,7 @@ The last five rows are the project's own, from the design review and the drawn b
 | Channel gain from vin to vout | 0.979 | 0.980 | 0.977 | model block run |
 | Power on vdd (reference included) and on vdd_d (mW) | 0.338, 0.243 | | | extracted, gates |
 
-A negative instant means that a bin holds the input of that many picoseconds before its clock edge: the tracking lag less the edge delay. The channel's gain of about 0.98 is common to every bin and does not move the phase. It is set by 9 fF of wiring between sum and vout in the drawn mux, and by the amplifier's 51.5 dB of DC gain.
+A negative instant means that a bin holds the input of that many picoseconds before its clock edge: the tracking lag less the edge delay. The channel's gain of about 0.98 is common to every bin and does not move the phase. It is set by the 9 fF between sum and vout, the reset switch cell's own terminal capacitance, and by the amplifier's 51.5 dB of DC gain.
 
 ## Error budget
 

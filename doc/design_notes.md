@@ -193,6 +193,6 @@ These miss a target of the plan or of the design review. Every locked row is met
 - **Tracking time constant.** On the drawn core tau is 234.5 ps at typical (`signoff sim ... tracking`, merged netlist on commit a8ddcd6) and about 396 ps at slow (per-finger extraction), against the plan's 150 and 200 ps. The mean lag is 1.01, 1.38 and 0.90 degree against 2.0.
 - **Oxide on switching edges.** In the bootstrapped cell the worst transient is VDD + 84 mV across M3's gate and drain at fast, because the boost capacitor's bottom plate undershoots to -0.08 V at turn-off. Settled voltages stay within VDD.
 - **Start-up.** After power-up the bias takes about half a microsecond to settle from the 10 uA reference, and the amplifier about 100 ns to come off the rail, so the first frame after rst_n is a warm-up in the droop bench. The pedestal, function, phase, power and agreement benches start their clock at 600 ns instead and read frame 1. signoff notes that the operating point of the whole-channel and sampling-instant benches converges only by ngspice's transient fallback, because the boost and hold nodes float at DC. These benches start from a supply ramp and measure only after a warm-up frame, a reset phase or a settled bias.
-- **Channel gain.** The gain from vin to vout is 0.980 to 0.983 over the corners (readout block runs of the model bench), so a 0.2 V amplitude reads as 0.196 V. It is common to every bin and does not move the phase. Its cause is 9.08 fF of wiring between sum and vout in the drawn mux, where the reset switch's six source and drain fingers alternate. That capacitance holds no charge after the reset, and in the readout it takes C_sv (vout - vcm) from the island, so the gain is C/(C + C_sv) = 0.983 with the hold node's 546 fF. With that one capacitance removed from the extracted netlist, the model's first readout run at typical gives a gain of 0.998 instead of 0.980. The remaining 0.2 % is the loop gain of 57 to 59 dB. We leave the mux as drawn, because the loss is common to every bin.
+- **Channel gain.** The gain from vin to vout is 0.980 to 0.983 over the corners (readout block runs of the model bench), so a 0.2 V amplitude reads as 0.196 V. It is common to every bin and does not move the phase. Its cause is the 9.08 fF between sum and vout in the drawn mux, which is the 12 um reset switch cell's own terminal capacitance: every 12 um switch cell extracts about 9 fF between its terminals (8.96 fF on each output, sampling and bottom-plate switch), about 0.75 fF per um as the 2 um island switch's 1.51 fF, because its six source and drain fingers alternate. That capacitance holds no charge after the reset, and in the readout it takes C_sv (vout - vcm) from the island, so the gain is C/(C + C_sv) = 0.983 with the hold node's 546 fF. With that one capacitance removed from the extracted netlist, the model's first readout run at typical gives a gain of 0.998 instead of 0.980. The remaining 0.2 % is the loop gain of 57 to 59 dB. We leave the reset switch as drawn, because the loss is common to every bin and moves no row.
 
 The frames after a phase step, 0.056 degree apart at fast on commit a8ddcd6, are now 0.009, 0.016 and 0.048 degree apart, inside the review's 0.05.
