@@ -13,7 +13,7 @@ STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/ve
 CONFIG := signoff/molar_bins.toml
 BLOCK_CONFIGS := signoff/sampler_core.toml signoff/bias.toml signoff/ota.toml signoff/phase_gen.toml
 
-.PHONY: all build netlist sequencer layout extract picture plots flow check-tcl check-sequencer check-model test signoff review crossed setup clean
+.PHONY: all build netlist sequencer layout extract picture plots flow check-tcl check-sequencer check-model test signoff review crossed pedestal-compare setup clean
 
 all: build
 	signoff sim $(CONFIG) function --corner typical
@@ -158,6 +158,26 @@ build/crossed.toml: $(CONFIG) scripts/crossed_corners.toml
 crossed: build build/crossed.toml
 	set -o pipefail; signoff sim build/crossed.toml loop noise ronsweep tracking edges \
 	  --corner $(CROSSED) -j $(CROSSED_JOBS) --out build/crossed | tee build/crossed.log
+
+# the pedestal bench's nominal bins against the whole channel's second frame at every corner, at
+# the decks' reltol and at half of it, outside CI; results in build/pedestal_compare.log
+COMPARE_CORNERS := typical,slow,fast
+COMPARE_JOBS ?= 2
+
+build/pedestal_compare.toml: $(CONFIG) scripts/pedestal_compare.toml
+	@mkdir -p build
+	{ echo 'include = "$(CONFIG)"'; cat scripts/pedestal_compare.toml; } > $@
+
+build/pedestal_compare_halved.toml: build/pedestal_compare.toml
+	{ echo 'include = "build/pedestal_compare.toml"'; echo; echo '[spice]'; echo 'options = "reltol=5e-4"'; } > $@
+
+pedestal-compare: build build/pedestal_compare.toml build/pedestal_compare_halved.toml
+	signoff sim build/pedestal_compare.toml pedestal pedestal_channel --corner $(COMPARE_CORNERS) \
+	  --samples 0 -j $(COMPARE_JOBS) --out build/pedestal_compare/default
+	signoff sim build/pedestal_compare_halved.toml pedestal pedestal_channel --corner $(COMPARE_CORNERS) \
+	  --samples 0 -j $(COMPARE_JOBS) --out build/pedestal_compare/halved
+	set -o pipefail; tclsh scripts/pedestal_compare.tcl build/pedestal_compare/default \
+	  build/pedestal_compare/halved | tee build/pedestal_compare.log
 
 # Developer copy of the locked limits; CI uses the committed copy.
 setup:

@@ -48,9 +48,11 @@ proc main {mode path} {
             figure step_repeat_deg $step_repeat
         }
         pedestal {
-            set pedestal [molar::pedestal {*}[molar::bins $values ""]]
+            set bins [molar::bins $values ""]
+            set pedestal [molar::pedestal {*}$bins]
             figure mismatch_i_mv [dict get $pedestal i]
             figure mismatch_q_mv [dict get $pedestal q]
+            figure bin_spread_mv [molar::spread {*}$bins]
         }
         default {
             error "bins_post: unknown mode '$mode'"

@@ -6,8 +6,8 @@ molar-bins whole channel, one frame at one delay after the bias settles
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sequencer.vvp"]
 .options method=gear
 
-* The clock starts once the bias has settled after power-up, as in the pedestal bench, and frame 1
-* is measured. Its slot 0 follows a reset of 20 cycles, as it does in back-to-back frames.
+* The clock starts once the bias has settled after power-up, and frame 1 is measured. Its slot 0
+* follows a reset of 20 cycles, as it does in back-to-back frames.
 .param tclock=600n tramp=200n
 
 * INPUT

@@ -6,9 +6,9 @@ molar-bins whole IP with the sequencer's gate netlist, power over one frame
 .include benches/bench_supplies.inc
 .options method=gear
 
-* The clock starts once the bias has settled after power-up, as in the pedestal bench, so that the
-* frame draws the amplifier's full current. rst_n is released between clock edges, and the first
-* frame starts on the edge at tframe.
+* The clock starts once the bias has settled after power-up, so that the frame draws the
+* amplifier's full current. rst_n is released between clock edges, and the first frame starts on
+* the edge at tframe.
 .param tclock=600n tramp=200n
 .param trelease='tclock + 15n'
 .param tframe='tclock + 50p + 10*period'

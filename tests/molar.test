@@ -117,6 +117,23 @@ test pedestal-1 {axes in mV} -match near -body {
     list [dict get $p i] [dict get $p q]
 } -result [list [expr {1.0 / sqrt(2.0)}] [expr {-0.5 / sqrt(2.0)}]]
 
+# SPREAD
+test spread-1 {largest minus smallest bin in mV} -match near -body {
+    molar::spread 0.6241 0.6240 0.6244 0.6242
+} -result 0.4
+
+test spread-2 {the extremes in either order} -match near -body {
+    list [molar::spread 0.6244 0.6241 0.6242 0.6240] [molar::spread 0.6240 0.6242 0.6241 0.6244]
+} -result {0.4 0.4}
+
+test spread-3 {a missing bin} -body {
+    molar::spread 0.6241 0.6240 0.6244
+} -returnCodes error -match glob -result {*four bins are needed, got 3*}
+
+test spread-4 {a bin that is not a number} -body {
+    molar::spread 0.6241 nan 0.6244 0.6242
+} -returnCodes error -match glob -result {*not a number*}
+
 # VALUES FILES
 set cases [file join $root tests cases]
 
@@ -231,8 +248,77 @@ test post-phase-4 {a missing repeat bin fails with no figure} -body {
     list $code [string match "*repeat_x2 is missing*" $output] [regexp {_deg =} $output]
 } -result {1 1 0}
 
+test post-pedestal {pedestal figures of a good file} -body {
+    lassign [run_post pedestal [file join $cases pedestal_good.txt]] code output
+    list $code [regexp {mismatch_i_mv = -0.00834386\n} $output] [regexp {mismatch_q_mv = -0.0665387\n} $output] \
+        [regexp {bin_spread_mv = 0.1497$} $output]
+} -result {0 1 1 1}
+
+test post-pedestal-missing {the pedestal figures fail on a missing bin} -body {
+    lassign [run_post pedestal [file join $cases pedestal_missing_bin.txt]] code output
+    list $code [string match "*bin x2 is missing*" $output] [regexp {_mv =} $output]
+} -result {1 1 0}
+
+# PEDESTAL COMPARISON
+set compare [file join $root scripts pedestal_compare.tcl]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] molar_compare_[pid]]
+
+# A run tree as signoff sim leaves it, one nominal run per bench and corner, with I and Q in mV
+# put on x0 and x1 and the other bins at 0.6 V
+proc run_tree {name block_i block_q channel_i channel_q} {
+    global scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    set root2 [expr {sqrt(2.0)}]
+    foreach corner {typical slow fast} {
+        foreach {bench i q} [list pedestal $block_i $block_q pedestal_channel $channel_i $channel_q] {
+            set path [file join $folder spec $bench $corner]
+            file mkdir $path
+            set channel [open [file join $path values.txt] w]
+            puts $channel [format "x0 = %.10e" [expr {0.6 + 1e-3*$i*$root2}]]
+            puts $channel [format "x1 = %.10e" [expr {0.6 + 1e-3*$q*$root2}]]
+            puts $channel "x2 = 6.0e-01"
+            puts $channel "x3 = 6.0e-01"
+            close $channel
+        }
+    }
+    return $folder
+}
+
+proc run_compare {args} {
+    global compare
+    set code [catch {exec tclsh $compare {*}$args 2>@1} output]
+    return [list $code $output]
+}
+
+test compare-1 {differences within the limit} -body {
+    set runs [run_tree within -0.01 -0.07 0.02 -0.12]
+    lassign [run_compare $runs $runs] code output
+    list $code [regexp {typical  1e-3 +-0.0100 +-0.0700 +0.0200 +-0.1200 +-0.0300 within +0.0500 within} $output] \
+        [regexp {within 0.1 mV at every corner} $output]
+} -result {0 1 1}
+
+test compare-2 {a difference beyond the limit in either direction} -body {
+    lassign [run_compare [run_tree higher 0.0 0.15 0.0 0.0] [run_tree lower 0.0 0.0 0.0 0.15]] code output
+    list $code [regexp {fast +1e-3 .* 0.1500 missed} $output] [regexp {fast +5e-4 .* -0.1500 missed} $output] \
+        [regexp {missed Q at typical \(reltol 1e-3\), Q at typical \(reltol 5e-4\)} $output]
+} -result {0 1 1 1}
+
+test compare-3 {the change with reltol halved} -body {
+    lassign [run_compare [run_tree first 0.01 0.02 0.03 0.04] [run_tree second 0.02 0.0 0.03 0.1]] code output
+    regexp {slow +0.0100 +-0.0200 +0.0000 +0.0600} $output
+} -result 1
+
+test compare-4 {a missing run fails and prints no table} -body {
+    set runs [run_tree missing 0.0 0.0 0.0 0.0]
+    file delete [file join $runs spec pedestal_channel slow values.txt]
+    lassign [run_compare $runs $runs] code output
+    list $code [string match "*cannot read*slow*" $output] [regexp {block_i} $output]
+} -result {1 1 0}
+
 test post-mode {an unknown mode fails} -body {
     lindex [run_post frequency [file join $cases values_good.txt]] 0
 } -result 1
 
+file delete -force $scratch
 cleanupTests

@@ -1,7 +1,7 @@
 package provide molar 1.0
 
 namespace eval molar {
-    namespace export wrap phase reference offset summary pedestal read_values bins
+    namespace export wrap phase reference offset summary pedestal spread read_values bins
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -84,6 +84,20 @@ proc molar::pedestal {x0 x1 x2 x3} {
     return [dict create \
         i [expr {1000.0 * ($x0 - $x2) / $root2}] \
         q [expr {1000.0 * ($x1 - $x3) / $root2}]]
+}
+
+# Largest minus smallest of the four bins, in mV
+proc molar::spread {args} {
+    if {[llength $args] != 4} {
+        error "molar: four bins are needed, got [llength $args]"
+    }
+    foreach value $args {
+        if {![finite $value]} {
+            error "molar: bin value '$value' is not a number"
+        }
+    }
+    set sorted [lsort -real $args]
+    return [expr {1000.0 * ([lindex $sorted end] - [lindex $sorted 0])}]
 }
 
 # VALUES WRITTEN BY A DECK

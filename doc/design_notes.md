@@ -132,6 +132,44 @@ Each note is a failure met while building the channel and drawing its core, with
 | reltol 1e-5 | 145 s | +0.05 to +0.12 | -0.01 to +0.04 |
 
   A steeper ramp gives no way out either. The tracking switch closes one cycle before the instant, and its step onto the held top plate leaves vcm (100 ohm, 10 pF, 1.09 ns) about 63 uV short of the 1.55 mV that the tracking current sets, so the instants carry about 2.4 ps of vcm settling. With 2 pF on vcm, which does settle, all four instants move by -2.41 to -2.47 ps at typical. That part is common to the bins and cancels in both skew rows. A ramp that stays within 0.4 to 0.8 V and runs linear from the switch's closing to the instant can be at most about 34 mV/ns (the deck uses 30). A steeper one must start later, which changes how far vcm has settled and moves every instant by a fraction of those 2.4 ps.
+- **The pedestal rows took a third of CI on the whole channel.** They ran the channel with phase_gen clocked and the sequencer RTL in d_cosim, 48 runs of about 170 CPU-seconds (134.9 CPU-minutes in the CI run on commit 118db30), because ngspice resolves every clock edge in small steps through every device. The rows name the extracted core, so the pedestal bench is now the core, the mux, the amplifier and the bias alone, with the channel's 2 pF load and 10 pF of vcm decoupling, and every line from its own source through 100 ohm with 100 ps edges at the sequencer's cycles. The run starts from an operating point with every switch open, because a closed bootstrapped switch has no boost charge at DC. rst closes at 2 ns, and two idle input periods follow before frame 1, with rst opened for cycle 4 of each as the sequencer refreshes it. A deck that held rst closed for 116 cycles before slot 0 would put most of a millivolt into bin 0 at fast, where a held boosted gate sags about 0.16 mV/ns. A nominal run takes 3,600 to 4,000 time points and 19 to 23 CPU-seconds alone (18.7 s at typical, 23.2 s at slow, 19.4 s at fast, 20.7 s for mismatch sample 1 at typical), and up to about 39 s beside other runs. The 48 runs of the rows took 1209 CPU-seconds in all (`signoff sim signoff/molar_bins.toml pedestal --corner typical,slow,fast --samples 16 -j 2`). Their sigmas against the whole channel's:
+
+  | Corner | I, Q on the block bench (mV) | I, Q on the whole channel, CI run on commit 118db30 (mV) |
+  |---|---|---|
+  | typical | 0.108, 0.105 | 0.101, 0.114 |
+  | slow | 0.056, 0.059 | 0.125, 0.140 |
+  | fast | 0.162, 0.177 | 0.153, 0.169 |
+
+  At slow the block bench gives less than half the whole channel's sigma, close to the core alone (0.080 and 0.044 mV). The whole-channel deck scatters by about 0.1 mV at slow at ngspice's default chgtol (below), which may account for much of the difference, but the whole channel's 16 samples were not run again. The post script also prints bin_spread_mv, the largest minus the smallest bin, which is 0.114, 0.125 and 0.238 mV nominal at typical, slow and fast (`make pedestal-compare`), and 0.14 to 0.43, 0.08 to 0.30 and 0.21 to 0.66 mV over the 16 samples.
+- **The block pedestal bench followed its step ceiling.** At fast, nominal, I moved by 0.07 mV when the 1 ns step ceiling was halved and by 0.24 mV when it was quartered, and single bins by up to 0.34 mV. ngspice's truncation-error control ignores charge below chgtol (1e-14 C by default), which is more than the whole charge that rst's turn-off leaves on the floating summing node (about 6 fC, a 62 mV step on sum). So the time points through that edge followed the step ceiling alone. Waveforms of two runs showed the difference arising there: sum differed by 9 uV just before rst opened and by 0.43 mV after. The deck now runs at chgtol=1e-16. Each row below is the deck of `signoff sim signoff/molar_bins.toml pedestal --corner fast --samples 0`, run again by hand with its options and step ceiling changed:
+
+  | reltol | Step ceiling | chgtol | Bins 1 to 3 against bin 0 (mV) | I (mV) | Q (mV) | Time points |
+  |---|---|---|---|---|---|---|
+  | 1e-3 | 1 ns | 1e-14 | +0.193, +0.132, +0.311 | -0.093 | -0.084 | 1,674 |
+  | 5e-4 | 1 ns | 1e-14 | +0.161, +0.103, +0.275 | -0.073 | -0.080 | |
+  | 1e-3 | 0.5 ns | 1e-14 | +0.288, +0.230, +0.411 | -0.163 | -0.087 | |
+  | 1e-3 | 0.25 ns | 1e-14 | -0.087, -0.203, +0.028 | +0.143 | -0.081 | |
+  | 1e-3 | 1 ns | 1e-16 | +0.119, +0.062, +0.238 | -0.044 | -0.084 | 3,629 |
+  | 5e-4 | 1 ns | 1e-16 | +0.178, +0.094, +0.288 | -0.066 | -0.078 | |
+  | 1e-3 | 0.5 ns | 1e-16 | +0.182, +0.058, +0.284 | -0.041 | -0.072 | |
+  | 5e-4 | 0.5 ns | 1e-16 | +0.169, +0.092, +0.249 | -0.065 | -0.056 | 5,098 |
+  | 1e-4 | 1 ns | 1e-16 | +0.137, +0.085, +0.237 | -0.060 | -0.071 | 7,499 |
+  | 1e-4 | 0.5 ns | 1e-16 | +0.143, +0.090, +0.240 | -0.064 | -0.069 | 8,003 |
+  | 5e-5 | 1 ns | 1e-16 | +0.138, +0.085, +0.237 | -0.060 | -0.070 | 9,107 |
+
+  With reltol halved, the step ceiling halved, or both, I and Q move by at most 0.028 mV, under a tenth of the rows' margin at fast (0.8 mV less a sigma of 0.177 mV, so 0.062 mV), and stay within 0.02 mV of the runs at reltol 1e-4. At typical and slow, halving reltol moves them by at most 0.026 mV (`make pedestal-compare`). The bins move together by up to 0.12 mV, and against bin 0 by up to 0.063 mV, so the bin spread moves by up to 0.05 mV at fast. A row on the bin spread would want reltol 1e-4, where every bin holds within 0.006 mV of bin 0, at about 2.7 times the CPU.
+- **The block bench against the whole channel.** `make pedestal-compare` runs the block bench and the whole channel's second frame nominal at every corner, once at the decks' reltol of 1e-3 and once at 5e-4, and prints I and Q of both decks and their differences against 0.1 mV. It fails when a run fails. The whole-channel deck is the former pedestal deck run 80 cycles longer, because at fast frame 1 still carries up to 0.27 mV per bin of start-up. At the default chgtol its I at slow moved from +0.003 to +0.087 mV with reltol halved, and its bins at slow read +0.142, -0.004 and +0.253 mV from bin 0 against +0.048, +0.003 and +0.149 mV at chgtol=1e-16, so it runs at 1e-16 too, which about doubles its time (9 minutes a run beside other runs). The comparison's run (66 CPU-minutes, 43 minutes on 2 cores) gave:
+
+  | Corner | reltol | Block bench I, Q (mV) | Whole channel I, Q (mV) | Differences of I and Q (mV) |
+  |---|---|---|---|---|
+  | typical | 1e-3 | +0.013, -0.064 | +0.015, -0.124 | -0.002, +0.060 |
+  | typical | 5e-4 | -0.013, -0.071 | -0.013, -0.118 | 0.000, +0.047 |
+  | slow | 1e-3 | -0.006, -0.057 | -0.002, -0.071 | -0.004, +0.014 |
+  | slow | 5e-4 | -0.008, -0.059 | +0.002, -0.072 | -0.011, +0.013 |
+  | fast | 1e-3 | -0.044, -0.084 | -0.051, -0.293 | +0.007, +0.210 |
+  | fast | 5e-4 | -0.066, -0.078 | -0.067, -0.289 | 0.000, +0.212 |
+
+  Halving reltol moves no I or Q of either deck by more than 0.028 mV. I agrees within 0.011 mV at every corner, and Q within 0.06 mV at typical and slow, but Q misses by 0.21 mV at fast. The miss is in the bins read last. At fast the channel's bins lie +0.248, +0.072 and +0.663 mV from bin 0, against +0.119, +0.062 and +0.238 mV on the block bench. That excess grows with the readout slot, as the island-to-island coupling of the drawn core does (see "Open points"), and the step that a read island leaves follows its rd edge, which phase_gen shapes in the channel and a 100 ps source makes on the block bench. The comparison will be run again once the islands are shielded.
 
 ## Model and logic benches
 
@@ -194,5 +232,7 @@ These miss a target of the plan or of the design review. Every locked row is met
 - **Oxide on switching edges.** In the bootstrapped cell the worst transient is VDD + 84 mV across M3's gate and drain at fast, because the boost capacitor's bottom plate undershoots to -0.08 V at turn-off. Settled voltages stay within VDD.
 - **Start-up.** After power-up the bias takes about half a microsecond to settle from the 10 uA reference, and the amplifier about 100 ns to come off the rail, so the first frame after rst_n is a warm-up in the droop bench. The pedestal, function, phase, power and agreement benches start their clock at 600 ns instead and read frame 1. signoff notes that the operating point of the whole-channel and sampling-instant benches converges only by ngspice's transient fallback, because the boost and hold nodes float at DC. These benches start from a supply ramp and measure only after a warm-up frame, a reset phase or a settled bias.
 - **Channel gain.** The gain from vin to vout is 0.980 to 0.983 over the corners (readout block runs of the model bench), so a 0.2 V amplitude reads as 0.196 V. It is common to every bin and does not move the phase. Its cause is the 9.08 fF between sum and vout in the drawn mux, which is the 12 um reset switch cell's own terminal capacitance: every 12 um switch cell extracts about 9 fF between its terminals (8.96 fF on each output, sampling and bottom-plate switch), about 0.75 fF per um as the 2 um island switch's 1.51 fF, because its six source and drain fingers alternate. That capacitance holds no charge after the reset, and in the readout it takes C_sv (vout - vcm) from the island, so the gain is C/(C + C_sv) = 0.983 with the hold node's 546 fF. With that one capacitance removed from the extracted netlist, the model's first readout run at typical gives a gain of 0.998 instead of 0.980. The remaining 0.2 % is the loop gain of 57 to 59 dB. We leave the reset switch as drawn, because the loss is common to every bin and moves no row.
+
+- **chgtol on the whole-channel benches.** The function, phase, droop, power and agreement benches run at ngspice's default chgtol of 1e-14 C, at which the pedestal decks' bins moved by 0.1 to 0.3 mV with the step ceiling or reltol (see "Benches"). Their rows hold phases and, in the function bench, a reset spread of at most 0.3 mV. None of them has been run again at chgtol=1e-16, which about doubles the time of a whole-channel run.
 
 The frames after a phase step, 0.056 degree apart at fast on commit a8ddcd6, are now 0.009, 0.016 and 0.048 degree apart, inside the review's 0.05.
