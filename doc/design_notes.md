@@ -169,7 +169,18 @@ Each note is a failure met while building the channel and drawing its core, with
   | fast | 1e-3 | -0.044, -0.084 | -0.051, -0.293 | +0.007, +0.210 |
   | fast | 5e-4 | -0.066, -0.078 | -0.067, -0.289 | 0.000, +0.212 |
 
-  Halving reltol moves no I or Q of either deck by more than 0.028 mV. I agrees within 0.011 mV at every corner, and Q within 0.06 mV at typical and slow, but Q misses by 0.21 mV at fast. The miss is in the bins read last. At fast the channel's bins lie +0.248, +0.072 and +0.663 mV from bin 0, against +0.119, +0.062 and +0.238 mV on the block bench. That excess grows with the readout slot, as the island-to-island coupling of the drawn core does (see "Open points"), and the step that a read island leaves follows its rd edge, which phase_gen shapes in the channel and a 100 ps source makes on the block bench. The comparison will be run again once the islands are shielded.
+  Halving reltol moves no I or Q of either deck by more than 0.028 mV. I agrees within 0.011 mV at every corner, and Q within 0.06 mV at typical and slow, but Q misses by 0.21 mV at fast. The miss is in the bins read last. At fast the channel's bins lie +0.248, +0.072 and +0.663 mV from bin 0, against +0.119, +0.062 and +0.238 mV on the block bench. That excess grows with the readout slot, as the island-to-island coupling of the drawn core does (see "Open points"), and the step that a read island leaves follows its rd edge, which phase_gen shapes in the channel and a 100 ps source makes on the block bench. With the islands shielded (`make pedestal-compare COMPARE_JOBS=6` on the core of commit 78f3cb5) the slot pattern is gone from both decks:
+
+  | Corner | reltol | Block bench I, Q (mV) | Whole channel I, Q (mV) | Differences of I and Q (mV) |
+  |---|---|---|---|---|
+  | typical | 1e-3 | +0.040, +0.020 | +0.021, +0.023 | +0.019, -0.003 |
+  | typical | 5e-4 | -0.014, +0.020 | -0.004, +0.022 | -0.010, -0.001 |
+  | slow | 1e-3 | -0.026, -0.018 | +0.006, +0.008 | -0.032, -0.026 |
+  | slow | 5e-4 | -0.005, +0.009 | +0.009, +0.005 | -0.014, +0.004 |
+  | fast | 1e-3 | -0.129, +0.014 | -0.023, +0.063 | -0.106, -0.049 |
+  | fast | 5e-4 | -0.071, +0.021 | -0.022, +0.043 | -0.049, -0.022 |
+
+  Every difference is within 0.1 mV but I at fast at the decks' own reltol, which misses by 6 uV. That miss belongs to the block bench's tolerance, not to the circuit. Its I at fast moves by 0.058 mV when reltol is halved, and at reltol 1e-4 it is -0.057 mV (`signoff sim` with `[spice] options = "reltol=1e-4"`), 0.034 mV from the channel's. With the shielded core the block bench is converged to about 0.06 mV on I, within a tenth of the rows' margin at fast (0.064 mV), and the channel's deck to 0.025 mV. Its nominal bins spread by 0.077, 0.037 and 0.183 mV at typical, slow and fast at reltol 1e-3, by 0.042, 0.017 and 0.134 mV at 5e-4 and by 0.015, 0.012 and 0.100 mV at 1e-4, so the row on the spread (at most 0.2 mV) holds at every tolerance, and the bench's own is the pessimistic one.
 
 ## Model and logic benches
 
