@@ -130,6 +130,7 @@ Each note is a failure met while building the channel and drawing its core, with
 | enables from smooth B sources | 78 s | -0.10 to +0.09 | -0.14 to +0.01 |
 | reltol 5e-5 | 97 s | +0.09 to +0.13 | +0.01 to +0.05 |
 | reltol 1e-5 | 145 s | +0.05 to +0.12 | -0.01 to +0.04 |
+| 1 ns step ceiling, run 2 ns longer, slow samples 1 to 4 on the shielded core | | -0.20 to +0.00 | |
 
   A steeper ramp gives no way out either. The tracking switch closes one cycle before the instant, and its step onto the held top plate leaves vcm (100 ohm, 10 pF, 1.09 ns) about 63 uV short of the 1.55 mV that the tracking current sets, so the instants carry about 2.4 ps of vcm settling. With 2 pF on vcm, which does settle, all four instants move by -2.41 to -2.47 ps at typical. That part is common to the bins and cancels in both skew rows. A ramp that stays within 0.4 to 0.8 V and runs linear from the switch's closing to the instant can be at most about 34 mV/ns (the deck uses 30). A steeper one must start later, which changes how far vcm has settled and moves every instant by a fraction of those 2.4 ps.
 - **The pedestal rows took a third of CI on the whole channel.** They ran the channel with phase_gen clocked and the sequencer RTL in d_cosim, 48 runs of about 170 CPU-seconds (134.9 CPU-minutes in the CI run on commit 118db30), because ngspice resolves every clock edge in small steps through every device. The rows name the extracted core, so the pedestal bench is now the core, the mux, the amplifier and the bias alone, with the channel's 2 pF load and 10 pF of vcm decoupling, and every line from its own source through 100 ohm with 100 ps edges at the sequencer's cycles. The run starts from an operating point with every switch open, because a closed bootstrapped switch has no boost charge at DC. rst closes at 2 ns, and two idle input periods follow before frame 1, with rst opened for cycle 4 of each as the sequencer refreshes it. A deck that held rst closed for 116 cycles before slot 0 would put most of a millivolt into bin 0 at fast, where a held boosted gate sags about 0.16 mV/ns. A nominal run takes 3,600 to 4,000 time points and 19 to 23 CPU-seconds alone (18.7 s at typical, 23.2 s at slow, 19.4 s at fast, 20.7 s for mismatch sample 1 at typical), and up to about 39 s beside other runs. The 48 runs of the rows took 1209 CPU-seconds in all (`signoff sim signoff/molar_bins.toml pedestal --corner typical,slow,fast --samples 16 -j 2`). Their sigmas against the whole channel's:
