@@ -60,6 +60,7 @@ make test     # everything CI runs: the Tcl, sequencer and model tests, signoff 
 make flow     # the kit's OpenROAD flow on the sequencer, in build/flow
 make plots RUN_NAME="..."   # the datasheet plots in doc/, from the signoff run in build/signoff/molar_bins
 make crossed  # block benches at crossed corners, outside CI
+make pedestal-compare  # the pedestal bench against the whole channel's second frame at every corner, outside CI
 make picture  # the layout pictures in doc/
 ```
 
@@ -138,6 +139,6 @@ That whole `.ci/run` took 406.9 CPU-minutes (user and system time of the run and
 | `benches/` | ngspice decks, their post script, the sequencer's d_cosim wrapper, and the model and agreement benches with their block runs |
 | `tcl/molar/` | phase and pedestal arithmetic used by the post script |
 | `tests/` | tcltest cases of that arithmetic, of the readout fit, of the model and of the island coupling deck, with their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `scripts/` | Yosys script, gate netlist to SPICE, finger merge of the extracted netlists, layout pictures, datasheet plots, crossed corners |
+| `scripts/` | Yosys script, gate netlist to SPICE, finger merge of the extracted netlists, layout pictures, datasheet plots, crossed corners, the pedestal comparison |
 | `signoff/` | sign-off configurations of the channel and of each drawn block (sampler_core with readout_mux, bias, ota, phase_gen), the locked limits, the corners shared by the blocks without locked limits, and the pending list |
 | `doc/` | datasheet, design notes and the design review table |
