@@ -309,3 +309,75 @@ covers 23 to 25; 26 and 27 belong to the modes, which are not built yet. Figures
      - minor
      - Rotate by one capacitor every frame.
      - Not built yet: rotation is the next step.
+
+Review of the verification cost and the core's island coupling
+--------------------------------------------------------------
+
+With every block drawn, CI took 407 CPU-minutes and 55 minutes on 8 cores of the slower machine
+kind. Runs made for this review showed that a running clock, not the device count, sets the cost,
+and the plan gained clock-free block benches for the mismatch rows and a repair of the core's
+island coupling. One reviewer who had no part in it read that change against the benches and the
+extracted netlists and reported five findings (28 to 32). Figures are from ``.ci/run`` on commit
+570a67d unless a cell names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A clock-free pedestal deck that held rst closed for 116 cycles before slot 0 would put
+       about 0.9 mV into bin 0 at fast, where a held boosted gate sags about 0.16 mV/ns, and the
+       channel's own frame 1 is up to 0.27 mV per bin off frame 2 there. A 0.1 mV cross-check
+       would then miss for reasons of the two benches.
+     - serious
+     - The pedestal bench is the extracted core, mux, amplifier and bias, started from an
+       operating point with rst open, with rst refreshed in every idle input period as the
+       sequencer does it. ``make pedestal-compare`` sets its nominal bins against the channel's
+       frame 2 at every corner, both decks also at halved reltol. Both run at chgtol 1e-16.
+     - ``pedestal`` rows in CI: I sigma 0.127, 0.070 and 0.210 mV, Q sigma 0.123, 0.064 and 0.185 mV. ``make pedestal-compare`` on the
+       shielded core: every difference of I and Q within 0.1 mV but I at fast at reltol 1e-3
+       (0.106 mV, 0.049 mV at 5e-4, and 0.034 mV with the block bench at 1e-4), see the design
+       notes, section "Benches".
+   * - 29
+     - A phase bench that settles with the clock stopped has no step before its first frame, so
+       step_repeat_deg would measure the first frame's start-up instead of the top plates'
+       memory of finding 6.
+     - serious
+     - Nine frames after the settle: 22.5 degrees, 67.5 degrees twice, then the other six.
+       step_repeat_deg is the difference of the two frames at 67.5 degrees.
+     - ``phase`` in CI: step_repeat_deg 0.015, 0.005 and 0.020 degree, max error 0.010, 0.013 and 0.024 degree and mean lag 0.873, 1.230 and 0.795
+       degree, 730 clocked cycles per run instead of 810.
+   * - 30
+     - A target of 240 CPU-minutes did not close. Priced from the measured run, the block
+       pedestal bench, the nine-frame phase bench and the unchanged sampling-instant and model
+       runs still came to about 284 CPU-minutes.
+     - serious
+     - Target restated as 280 CPU-minutes on the slower machine kind, 170 on the faster and 40
+       minutes on 8 cores. The cross-check stays out of CI. The sampling-instant runs keep
+       reltol 1e-4, because every cheaper deck tried (reltol 3e-4, trtol 14, a 1 ns step
+       ceiling) moved an instant by 0.2 to 0.7 ps, against the 0.05 ps asked for.
+     - The README's CPU table from ``.ci/run`` on commit 570a67d: 260.2 CPU-minutes and 37.9
+       minutes on 8 cores, with a typical function run of 144 s under load. Scaled by that run to the slower machine speed (186 s) it is about 336 CPU-minutes, so the CPU target is missed and the table shows where each minute goes.
+   * - 31
+     - The 9.08 fF between sum and vout is not wiring, and a gain of 0.995 does not close.
+     - minor
+     - It is the 12 um reset switch cell's own terminal capacitance, which every 12 um cell has.
+       The gain is common to every bin and moves no row, so the cell stays as drawn.
+     - Channel gain in the datasheet from the model's readout fit: 0.979, 0.981 and 0.977, common to every bin.
+   * - 32
+     - A target of 0.2 fF per island pair was already missed by isl0 to isl2 and isl3, and left
+       out the top plates of the bins read before an island.
+     - minor
+     - TopMetal1 vss lines in every column gap of the core and a full-length shield beside bin 1's
+       strap. The target is the total capacitance from an island to every plate of the bins read
+       before it, at most 0.5 fF, held by a row of the core's own configuration. The nominal bins
+       of the block pedestal bench must lie within 0.2 mV of one another.
+     - ``island_coupling`` row of the core: 0.054, 0.017 and 0.037 fF for islands 1 to 3 (0.929,
+       0.261 and 2.711 fF before). ``pedestal_bin_spread`` row: 0.077, 0.037 and 0.183 mV. The lines under
+       opposite bins mirror each other. The TopMetal2 vss lines beside the lower straps are
+       shifted copies, equal in capacitance within 0.17 fF.

@@ -17,22 +17,24 @@ molar-bins is a four-phase bootstrapped sample-and-hold on IHP SG13G2 (sg13_lv d
 
 ## Results
 
-Every row of the specification is met at every corner with every analog block drawn and extracted. The sampled-noise stretch row is met at typical and slow and missed at fast, where it gates nothing. In `.ci/run` on commit 118db30 the configurations of sampler_core, bias, ota and phase_gen and the channel's configuration, molar_bins, all end SIGNOFF PASS, and all four planted faults are caught. [doc/datasheet.md](doc/datasheet.md) holds the table of every row at each corner with its view, the error budget and the main curves, all from that run.
+Every row of the specification is met at every corner with every analog block drawn and extracted. The sampled-noise stretch row is met at typical and slow and missed at fast, where it gates nothing. In `.ci/run` on commit 570a67d the configurations of sampler_core, bias, ota and phase_gen and the channel's configuration, molar_bins, all end SIGNOFF PASS, and all four planted faults are caught. [doc/datasheet.md](doc/datasheet.md) holds the table of every row at each corner with its view, the error budget and the main curves, all from that run.
 
-sampler_core, readout_mux, bias, ota and phase_gen are drawn (layout/), and every bench simulates their extracted netlists, with each multi-finger device merged back into one instance of the schematic's width and finger count. Only the switch cell of the loop bench's stand-in feedback path and the sequencer's kit cells in the power bench come from schematics, which is why signoff calls those two rows "met on the schematic".
+sampler_core, readout_mux, bias, ota and phase_gen are drawn (layout/), and every bench simulates their extracted netlists, with each multi-finger device merged back into one instance of the schematic's width and finger count. Only the switch cell of the loop bench's stand-in feedback path and the sequencer's kit cells in the power bench come from schematics, which is why signoff calls those two rows "met on the schematic". The pedestal rows run on the extracted core, mux, amplifier and bias with every line from a bench source at the sequencer's cycles, without a clock. `make pedestal-compare` sets that bench against the whole channel's settled frame at every corner (design notes, section "Benches").
 
 | Row (limit) | typical | slow | fast |
 |---|---|---|---|
-| Phase error at eight delays, mean removed (at most 0.5 deg) | 0.048 | 0.042 | 0.071 |
-| Mean phase lag (at most 2.0 deg) | 0.879 | 1.234 | 0.805 |
-| Pedestal mismatch I and Q, sigma of 16 samples (at most 0.8 mV) | 0.101, 0.114 | 0.125, 0.140 | 0.153, 0.169 |
+| Phase error at eight delays, mean removed (at most 0.5 deg) | 0.010 | 0.013 | 0.024 |
+| Mean phase lag (at most 2.0 deg) | 0.873 | 1.230 | 0.795 |
+| Pedestal mismatch I and Q, sigma of 16 samples (at most 0.8 mV) | 0.127, 0.123 | 0.070, 0.064 | 0.210, 0.185 |
 | Amplifier margins, flip-around and reset (at least 55 deg) | 77.2, 76.0 | 77.5, 76.9 | 75.0, 72.9 |
 | Power, sequencer included (at most 0.6 mW) | 0.581 | | |
-| Model, 99th-percentile phase error, worst of 6 samples (at most 1.0 deg) | 0.135 | 0.106 | 0.215 |
-| Model and transistor phase at 22.5 degrees (at most 0.3 deg) | 0.042 | 0.055 | 0.065 |
-| Stretch: sampled noise, estimate from .noise (at most 150 uV) | 148.2 | 128.9 | 171.3, missed |
+| Model, 99th-percentile phase error, worst of 6 samples (at most 1.0 deg) | 0.115 | 0.093 | 0.183 |
+| Model and transistor phase at 22.5 degrees (at most 0.3 deg) | 0.023 | 0.044 | 0.009 |
+| Stretch: sampled noise, estimate from .noise (at most 150 uV) | 148.2 | 128.9 | 171.2, missed |
 
-The noise estimate is the tracking share (kT/C of the hold node), the reset share (the unity-gain reset's noise that sum freezes when rst opens, moved onto the hold capacitor in the readout) and the readout share, added in power. The quieter amplifier brought it from 201.3, 172.5 and 234.2 uV down to these figures. At fast the tracking share alone is 100.2 uV, and the power row leaves no room for the larger Miller capacitor that the readout share would need (see the design notes).
+The islands of the core are shielded from one another. Before, each read island's step reached the islands still held through up to 2.7 fF, and the bins grew with their readout slot (0, +0.30, +0.11 and +1.02 mV at fast). The phase error at fast fell from 0.071 to 0.024 degree with the shields.
+
+The noise estimate is the tracking share (kT/C of the hold node), the reset share (the unity-gain reset's noise that sum freezes when rst opens, moved onto the hold capacitor in the readout) and the readout share, added in power. The quieter amplifier brought it from 201.3, 172.5 and 234.2 uV down to these figures. At fast the tracking share alone is 100.1 uV, and the power row leaves no room for the larger Miller capacitor that the readout share would need (see the design notes).
 
 The planted faults are a Miller capacitor drawn as one hold unit cell in the amplifier's layout and schematic (caught by the reset phase margin row), bin 2's bottom-plate line drawn with the tracking lines' edge gate in phase_gen's layout and schematic (caught by the systematic skew row; on a patched copy it moves bin 2's instant from -132.0 to +132.1 ps at typical), an island tab on the wrong strap in the core's layout (caught by LVS), and an inclusive bound on the sequencer's phb window (caught by the sequencer bench).
 
@@ -104,27 +106,28 @@ Here p = 0, 1 are the two acquisition periods and k = 0 to 3 the bins. With a ho
 
 ## CPU time
 
-Each simulation runs on one thread, and signoff runs eight at a time. The table gives each bench's runs in the `.ci/run` on commit 118db30 on this machine's 8 cores, with the clock cycles that one run simulates with the clock running and the time of one run, taken from the modification times of its run folder. Runs go eight at once, so the wall time of a run is its CPU time.
+Each simulation runs on one thread, and signoff runs eight at a time. The table gives each bench's runs in `.ci/run` on commit 570a67d in a clean clone with an empty HOME on this machine's 8 cores. A run's time is taken from the modification times of its run folder, and with eight runs on eight cores it is the run's CPU time. Time points are ngspice's data rows of one typical run. A clocked cycle is one with the 160 MHz clock running, and steps per cycle leave out the 1,200 steps of a 600 ns settle with the clock stopped.
 
-| Bench | Runs in CI | Clocked cycles per run | Per run | In all |
-|---|---|---|---|---|
-| pedestal (600 ns settle with the clock stopped, then frame 1) | 48 | 89 | 169 s | 134.9 min |
-| instants (phase_gen, core and mux at reltol 1e-4) | 51 | 18 | 86 s | 73.5 min |
-| phase (ten frames) | 3 | 810 | 23.6 min | 70.9 min |
-| model (sampling run of 18 cycles, noise, five readout runs of 80 cycles, 1 us hold, full circle) | 18 | 18 + 400 | 195 s | 58.5 min |
-| power (sequencer as kit cells, 600 ns settle, then frame 1) | 1 | 90 | 16.7 min | 16.7 min |
-| agreement (the model's block runs without noise, the channel's frame 1, the model at one delay) | 3 | 90 + 18 + 400 | 319 s | 15.9 min |
-| function (600 ns settle, then frame 1) | 3 | 90 | 186 s | 9.3 min |
-| droop (hold 20, then hold 0) | 1 | 281 | 7.8 min | 7.8 min |
-| core_pedestal | 48 | 9 | 8 s | 6.4 min |
-| flow (the kit's OpenROAD flow on 2 threads, wall time) | 1 | | 154 s | 2.6 min |
-| sample_edges (phase_gen into the core) | 3 | 9 | 33 s | 1.6 min |
-| noise | 3 | | 32 s | 1.6 min |
-| sequencer (Icarus and Verilator, with the Verilator build) | 1 | | 26 s | 0.4 min |
-| loop, ota_loop, bias_out, reset | 10 | | 4 s or less | 0.4 min |
-| faults of the channel's configuration (instants at three corners, loop, sequencer) | | | 161 s of wall time | |
+| Bench | Runs in CI | Clocked cycles per run | Time points per run | Steps per clocked cycle | Per run | In all |
+|---|---|---|---|---|---|---|
+| instants (phase_gen, core and mux at reltol 1e-4) | 51 | 18 | 3,570 | 198 | 88 s | 74.6 min |
+| phase (settle, then nine frames) | 3 | 730 | 53,600 | 72 | 18.4 min | 55.1 min |
+| model (sampling run, noise, five clock-free readout runs, 1 us hold, full circle) | 18 | 18 | | | 154 s | 46.2 min |
+| pedestal (core, mux, amplifier and bias, lines from bench sources) | 51 | none (96 cycles of lines) | 3,050 | 32 per cycle of lines | 26 s | 22.4 min |
+| power (sequencer as kit cells, settle, then frame 1) | 1 | 90 | 8,210 | 78 | 14.8 min | 14.8 min |
+| agreement (the model's block runs without noise, the channel's frame 1, the model at one delay) | 3 | 90 + 18 | | | 235 s | 11.7 min |
+| droop (hold 20, then hold 0) | 1 | 281 | 19,140 | 68 | 7.6 min | 7.6 min |
+| function (settle, then frame 1) | 3 | 90 | 7,650 | 72 | 149 s | 7.5 min |
+| core_pedestal | 48 | none (9 cycles of lines) | 680 | | 9 s | 7.3 min |
+| flow (the kit's OpenROAD flow on 2 threads, wall time) | 1 | | | | 116 s | 1.9 min |
+| sample_edges (phase_gen into the core) | 3 | 9 | 3,290 | 366 | 35 s | 1.8 min |
+| noise | 3 | | | | 17 s | 0.8 min |
+| sequencer (Icarus and Verilator, with the Verilator build) | 1 | | | | 16 s | 0.3 min |
+| loop, ota_loop, bias_out, island_coupling, reset | 13 | | | | 3 s or less | 0.4 min |
 
-That whole `.ci/run` took 406.9 CPU-minutes (user and system time of the run and its children) and 55.2 minutes of wall time on 8 cores, against the 200 CPU-minutes and 30 minutes asked for, so the budget is missed by about a factor of two. This machine runs ngspice about 1.7 times slower than the one that measured 220 CPU-minutes for commit 659d9a1 (the old noise deck takes 20.9 s here against 12 s in that run, and a pedestal run 121 s alone against 72 s), and under full load a run takes about 40 % longer than alone (169 s against 121 s for a pedestal run). Whole-channel runs cost about 1.7 s per clocked cycle under load, and 90 % of that is the evaluation of the kit's PSP models, so only fewer clocked cycles, fewer runs or fewer devices reduce it. Since commit 659d9a1 the function bench went from 170 to 90 clocked cycles and the agreement bench lost its noise run, while the extraction of the three newly drawn blocks (about 10 to 17 % on every whole-channel run, from the drawn clock wire in phase_gen), the reset share of the noise bench and the blocks' own configurations were added. The design notes list what remains.
+One model run at typical (sample 1) spent 86 s in its sampling run, 33 s in the noise run, 48 s in the five readout runs, 7 s in the hold run and 7 s in the full circle. The agreement run at typical spent 130 s in the channel, 56 s in the sampling run and 32 s in the readout runs. The build, the Tcl, sequencer and model tests, DRC, LVS, extraction, the four planted faults and the plots took the remaining 8 CPU-minutes.
+
+That whole `.ci/run` took 260.2 CPU-minutes (user and system time of the run and its children) and 37.9 minutes of wall time, against 406.9 CPU-minutes and 55.2 minutes for commit 118db30. The pedestal rows went from 134.9 to 22.4 CPU-minutes on the clock-free bench, and the phase bench from 70.9 to 55.1 with its stopped-clock settle. The typical function run took 144 s here under full load, against the 186 s that marks the slower machine speed, so this machine runs the channel about 1.3 times faster than that speed. Scaled by the function run, the CI would take about 336 CPU-minutes on the slower speed and about 200 on the faster one, against the 280 and 170 asked for, so the CPU target is missed by about a fifth. The 40 minutes asked for on 8 cores are met. The sampling-instant runs and the model's sampling runs (about 100 CPU-minutes together) are what is left to cut. They need both acquisition periods, and every cheaper deck that we tried (reltol 3e-4, trtol 14, a 1 ns step ceiling) moved a single instant by 0.2 to 0.7 ps, against the 0.05 ps that a change must hold, because the deck itself is converged to about 0.1 ps only (design notes, section "Benches"). The phase bench's nine frames, the 51 pedestal runs and the one frame of the kit-cell sequencer in the power bench are each what their rows need.
 
 ## Layout of the repository
 

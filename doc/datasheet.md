@@ -52,7 +52,7 @@ Here p = 0, 1 are the two acquisition periods and k = 0 to 3 the bins. With a ho
 
 ## Performance
 
-The figures come from `.ci/run` (`make test`) on commit 118db30, in a clean clone with an empty HOME on 2026-12-21, read from its `spec/values.csv` and bench logs. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Mismatch rows take fixed seeds.
+The figures come from `.ci/run` (`make test`) on commit 570a67d, in a clean clone with an empty HOME on 2026-12-21, read from its `spec/values.csv` and bench logs. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Mismatch rows take fixed seeds.
 
 The view says what was simulated:
 
@@ -61,6 +61,7 @@ The view says what was simulated:
 | extracted | sampler_core, readout_mux, bias, ota and phase_gen from their layouts (Magic extraction, fingers merged back into the schematic's devices), the wires between blocks as estimated loads, the sequencer as RTL in d_cosim |
 | extracted, gates | as extracted, with the sequencer as its synthesised kit cells on transistors |
 | core | the extracted sampler_core alone, loaded by the extracted readout_mux |
+| blocks | the extracted sampler_core, readout_mux, ota and bias with the channel's loads, every line from a bench source through 100 ohm at the sequencer's cycles, no clock |
 | block | one extracted block alone with its real load: ota biased by the extracted bias, bias into the extracted amplifier's tail and sink, phase_gen into the extracted core |
 | model | the real-number model, with parameters from block runs on the extracted view at the same corner and sample |
 | RTL | the sequencer's RTL around the model, in Icarus and Verilator |
@@ -70,43 +71,48 @@ signoff reports the loop and power rows as "met on the schematic", because the l
 
 | Row | Limit | typical | slow | fast | View |
 |---|---|---|---|---|---|
-| Phase offset from the bench delay at one delay (deg) | at most 2.5 | 0.887 | 1.241 | 0.793 | extracted |
-| Phase error at eight delays, corner's mean removed (deg) | at most 0.5 | 0.048 | 0.042 | 0.071 | extracted |
-| Mean phase lag (deg) | at most 2.0 | 0.879 | 1.234 | 0.805 | extracted |
-| Pedestal mismatch I, sigma of 16 samples (mV) | at most 0.8 | 0.101 | 0.125 | 0.153 | extracted |
-| Pedestal mismatch Q, sigma of 16 samples (mV) | at most 0.8 | 0.114 | 0.140 | 0.169 | extracted |
-| Pedestal mismatch I of the core alone, sigma of 16 samples (mV) | at most 0.8 | 0.143 | 0.080 | 0.227 | core |
-| Pedestal mismatch Q of the core alone, sigma of 16 samples (mV) | at most 0.8 | 0.082 | 0.044 | 0.127 | core |
-| Droop over a 1 us hold at 85 C (mV) | at most 2 | | | 0.152 | extracted |
+| Phase offset from the bench delay at one delay (deg) | at most 2.5 | 0.887 | 1.234 | 0.819 | extracted |
+| Phase error at eight delays, corner's mean removed (deg) | at most 0.5 | 0.010 | 0.013 | 0.024 | extracted |
+| Mean phase lag (deg) | at most 2.0 | 0.873 | 1.230 | 0.795 | extracted |
+| Pedestal mismatch I, sigma of 16 samples (mV) | at most 0.8 | 0.127 | 0.070 | 0.210 | blocks |
+| Pedestal mismatch Q, sigma of 16 samples (mV) | at most 0.8 | 0.123 | 0.064 | 0.185 | blocks |
+| Pedestal mismatch I of the core alone, sigma of 16 samples (mV) | at most 0.8 | 0.096 | 0.053 | 0.149 | core |
+| Pedestal mismatch Q of the core alone, sigma of 16 samples (mV) | at most 0.8 | 0.070 | 0.039 | 0.117 | core |
+| Droop over a 1 us hold at 85 C (mV) | at most 2 | | | 0.064 | extracted |
 | Phase margin, flip-around with 2 pF (deg) | at least 55 | 77.2 | 77.5 | 75.0 | extracted, switch cells of the feedback path from their schematic |
 | Phase margin, unity-gain reset with 2 pF (deg) | at least 55 | 76.0 | 76.9 | 72.9 | extracted, switch cells of the feedback path from their schematic |
 | Phase margin of the amplifier alone, flip-around with 0.5 pF and 2 pF (deg) | at least 55 | 78.0 | 78.7 | 75.4 | block |
 | Phase margin of the amplifier alone, unity-gain reset with 2 pF (deg) | at least 55 | 76.8 | 77.8 | 73.7 | block |
 | Power, sequencer included (mW) | at most 0.6 | 0.581 | | | extracted, gates |
-| 99th-percentile phase error over the full circle, worst of 6 samples (deg) | at most 1.0 | 0.135 | 0.106 | 0.215 | model |
-| Stretch: the same, against the stretch limit (deg) | at most 0.6 | 0.135 | 0.106 | 0.215 | model |
-| Model and transistor phase at 22.5 degrees (deg) | at most 0.3 | 0.042 | 0.055 | 0.065 | extracted and model |
-| Stretch: sampled noise with the amplifier, estimate from .noise (uV) | at most 150 | 148.2 | 128.9 | 171.3, missed | extracted |
+| 99th-percentile phase error over the full circle, worst of 6 samples (deg) | at most 1.0 | 0.115 | 0.093 | 0.183 | model |
+| Stretch: the same, against the stretch limit (deg) | at most 0.6 | 0.115 | 0.093 | 0.183 | model |
+| Model and transistor phase at 22.5 degrees (deg) | at most 0.3 | 0.023 | 0.044 | 0.009 | extracted and model |
+| Stretch: sampled noise with the amplifier, estimate from .noise (uV) | at most 150 | 148.2 | 128.9 | 171.2, missed | extracted |
 | Sequencer bench failures | 0 | 0 | | | RTL |
 | Unknown outputs after reset | 0 | 0 | | | RTL (Icarus) |
 | Routing and antenna violations and unrouted nets | 0 | 0 | | | routed |
 | Worst setup slack, slow and fast with 5 % derate (ns) | at least 0 | 0.320 | | | routed |
 | Worst hold slack, slow and fast with 5 % derate (ns) | at least 0 | 0.107 | | | routed |
-| Systematic skew of the four sampling instants (ps) | at most 5 | 0.23 | 0.30 | 0.23 | extracted |
-| Random skew, sigma of 16 samples (ps) | at most 2 | 1.05 | 1.89 | 0.91 | extracted |
+| Systematic skew of the four sampling instants (ps) | at most 5 | 0.07 | 0.09 | 0.10 | extracted |
+| Random skew, sigma of 16 samples (ps) | at most 2 | 0.95 | 1.83 | 0.80 | extracted |
 | Reset residual spread over the four slots (mV) | at most 0.3 | 0.170 | 0.138 | 0.071 | extracted |
+| Spread of the four nominal bins with a DC input (mV) | at most 0.2 | 0.077 | 0.037 | 0.183 | blocks |
+| Island capacitance to the plates of the bins read before it, worst island (fF) | at most 0.5 | 0.054 | 0.054 | 0.054 | core |
 | Tail and sink current of the amplifier from the bias (uA) | 70 to 88, 168 to 196 | 77.6, 180.0 | 72.9, 178.9 | 80.9, 181.1 | block |
 | Spread of the four clk-to-phb delays into the core (ps) | at most 0.5 | 0.022 | 0.003 | 0.004 | block |
 
-The last five rows are the project's own, from the design review and the drawn blocks' configurations. The flow's slacks are at its slow corner for setup (1.060 ns at fast) and at its fast corner for hold (0.183 ns at slow). Every row is met, and the sampled-noise stretch row, which gates nothing, is missed at fast. Its shares (tracking, reset and readout) are 87.6, 39.1 and 113.0 uV at typical, 74.1, 33.4 and 100.1 uV at slow and 100.2, 46.1 and 131.0 uV at fast.
+The last seven rows are the project's own, from the design review and the drawn blocks' configurations. The flow's slacks are at its slow corner for setup (1.060 ns at fast) and at its fast corner for hold (0.183 ns at slow). Every row is met, and the sampled-noise stretch row, which gates nothing, is missed at fast. Its shares (tracking, reset and readout) are 87.5, 39.1 and 113.1 uV at typical, 74.0, 33.3 and 100.1 uV at slow and 100.1, 46.0 and 131.1 uV at fast.
 
 | Other figure | typical | slow | fast | View |
 |---|---|---|---|---|
-| Effective sampling instant of bin 0 from its clock edge (ps) | -132.3 | -181.9 | -122.0 | extracted |
-| Pedestal means of I and Q over the 16 samples (mV) | 0.011, -0.142 | 0.000, -0.044 | -0.077, -0.321 | extracted |
-| Two frames at one delay after a 45 degree step, difference (deg) | 0.012 | 0.042 | 0.011 | extracted |
-| Channel gain from vin to vout | 0.979 | 0.980 | 0.977 | model block run |
+| Effective sampling instant of bin 0 from its clock edge (ps) | -133.2 | -183.2 | -122.9 | extracted |
+| Pedestal means of I and Q over the 16 samples (mV) | 0.000, 0.004 | 0.017, 0.008 | -0.007, 0.033 | blocks |
+| Pedestal means of I and Q of the core alone over the 16 samples (mV) | -0.091, -0.142 | -0.066, -0.106 | -0.166, -0.228 | core |
+| Two frames at 67.5 degrees after a 45 degree step, difference (deg) | 0.015 | 0.005 | 0.020 | extracted |
+| Channel gain from vin to vout | 0.979 | 0.981 | 0.977 | model block run |
 | Power on vdd (reference included) and on vdd_d (mW) | 0.338, 0.243 | | | extracted, gates |
+
+The block pedestal bench's nominal I and Q lie within 0.1 mV of the whole channel's settled second frame at every corner, at the decks' reltol and at half of it, except I at fast at the decks' own reltol (0.106 mV), which is the block bench's tolerance: at reltol 1e-4 it lies 0.034 mV from the channel's (`make pedestal-compare` on the shielded core, design notes, section "Benches"). The core alone still reads a mean Q of -0.23 mV at fast, which the design notes trace to the coupling between its top plates. The block bench, which reads the bins through the amplifier, gives 0.033 mV there.
 
 A negative instant means that a bin holds the input of that many picoseconds before its clock edge: the tracking lag less the edge delay. The channel's gain of about 0.98 is common to every bin and does not move the phase. It is set by the 9 fF between sum and vout, the reset switch cell's own terminal capacitance, and by the amplifier's 51.5 dB of DC gain.
 
@@ -116,18 +122,19 @@ Each source is turned into phase with the 4-bin rule. An error of sigma s in eac
 
 | Source | Measured | Phase (deg) | From |
 |---|---|---|---|
-| Sampled noise (kT/C, reset and amplifier), per bin | 171.3 uV rms | 0.035 rms | noise |
-| Pedestal mismatch, per axis | 0.169 mV sigma | 0.034 rms | pedestal |
-| Random sampling skew | 1.89 ps sigma (slow) | 0.014 rms | instants |
-| Systematic sampling skew | 0.30 ps (slow) | 0.002 peak | instants |
-| Droop between bins read 100 ns apart | 0.152 mV over 1 us | below 0.005 | droop |
-| Third harmonic | nl3 = -0.0065 per V squared, h3 = 6.5e-5 | 0.004 peak | model block run |
-| Carry through the reset residual | at most 0.0021 of the previous slot | 0.04 mean offset, 0.003 peak | model block run |
-| Clock edge to sampling, less tracking lag | -122 ps (bin 0) | 0.81 mean offset | phase, instants |
-| Transistor phase error, mean removed, no noise or mismatch | | 0.071 peak | phase |
-| Model, every source with mismatch and noise, 99th percentile | | 0.215 | model |
+| Sampled noise (kT/C, reset and amplifier), per bin | 171.2 uV rms | 0.035 rms | noise |
+| Pedestal mismatch, per axis | 0.210 mV sigma | 0.043 rms | pedestal |
+| Random sampling skew | 1.83 ps sigma (slow) | 0.013 rms | instants |
+| Systematic sampling skew | 0.10 ps | 0.001 peak | instants |
+| Droop between bins read 100 ns apart | 0.064 mV over 1 us | below 0.005 | droop |
+| Third harmonic | nl3 = 0.0064 per V squared, h3 = 6.4e-5 | 0.004 peak | model block run |
+| Carry through the reset residual | at most 0.0006 of the previous slot | 0.003 mean offset, 0.003 peak | model block run |
+| Island held off vcm from the phb to the phi edge | 0.0025 of the input's move over that half cycle | -0.055 mean offset | model block run |
+| Clock edge to sampling, less tracking lag | -123 ps (bin 0) | 0.80 mean offset | phase, instants |
+| Transistor phase error, mean removed, no noise or mismatch | | 0.024 peak | phase |
+| Model, every source with mismatch and noise, 99th percentile | | 0.183 | model |
 
-The mean offset is common to every delay and is limited only by the mean-lag row. Noise and pedestal mismatch dominate what remains, and the model's 99th percentile (0.215 degree at fast) holds every source together against the 1.0 degree row.
+The mean offset is common to every delay and is limited only by the mean-lag row. Noise and pedestal mismatch dominate what remains, and the model's 99th percentile (0.183 degree at fast) holds every source together against the 1.0 degree row.
 
 ## Curves
 

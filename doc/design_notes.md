@@ -133,6 +133,7 @@ Each note is a failure met while building the channel and drawing its core, with
 | 1 ns step ceiling, run 2 ns longer, slow samples 1 to 4 on the shielded core | | -0.20 to +0.00 | |
 
   A steeper ramp gives no way out either. The tracking switch closes one cycle before the instant, and its step onto the held top plate leaves vcm (100 ohm, 10 pF, 1.09 ns) about 63 uV short of the 1.55 mV that the tracking current sets, so the instants carry about 2.4 ps of vcm settling. With 2 pF on vcm, which does settle, all four instants move by -2.41 to -2.47 ps at typical. That part is common to the bins and cancels in both skew rows. A ramp that stays within 0.4 to 0.8 V and runs linear from the switch's closing to the instant can be at most about 34 mV/ns (the deck uses 30). A steeper one must start later, which changes how far vcm has settled and moves every instant by a fraction of those 2.4 ps.
+- **A stopped-clock settle left the phase bench without a step.** The phase bench settles for 600 ns with the clock stopped in place of its warm-up frame, but then no top plate holds another delay before frame 1, and a repeat of frame 1 would measure start-up rather than the top plates' memory after a phase step. The bench runs nine frames: 22.5 degrees, then 67.5 degrees twice, whose difference is step_repeat_deg, then the other six delays (730 clocked cycles instead of 810). In the CI run on commit 570a67d step_repeat_deg is 0.015, 0.005 and 0.020 degree at typical, slow and fast.
 - **The pedestal rows took a third of CI on the whole channel.** They ran the channel with phase_gen clocked and the sequencer RTL in d_cosim, 48 runs of about 170 CPU-seconds (134.9 CPU-minutes in the CI run on commit 118db30), because ngspice resolves every clock edge in small steps through every device. The rows name the extracted core, so the pedestal bench is now the core, the mux, the amplifier and the bias alone, with the channel's 2 pF load and 10 pF of vcm decoupling, and every line from its own source through 100 ohm with 100 ps edges at the sequencer's cycles. The run starts from an operating point with every switch open, because a closed bootstrapped switch has no boost charge at DC. rst closes at 2 ns, and two idle input periods follow before frame 1, with rst opened for cycle 4 of each as the sequencer refreshes it. A deck that held rst closed for 116 cycles before slot 0 would put most of a millivolt into bin 0 at fast, where a held boosted gate sags about 0.16 mV/ns. A nominal run takes 3,600 to 4,000 time points and 19 to 23 CPU-seconds alone (18.7 s at typical, 23.2 s at slow, 19.4 s at fast, 20.7 s for mismatch sample 1 at typical), and up to about 39 s beside other runs. The 48 runs of the rows took 1209 CPU-seconds in all (`signoff sim signoff/molar_bins.toml pedestal --corner typical,slow,fast --samples 16 -j 2`). Their sigmas against the whole channel's:
 
   | Corner | I, Q on the block bench (mV) | I, Q on the whole channel, CI run on commit 118db30 (mV) |
@@ -234,11 +235,11 @@ With the quieter amplifier and every block drawn, the noise and loop benches wer
 
 These miss a target of the plan or of the design review. Every locked row is met, and only the sampled-noise stretch row is missed. Figures are from `.ci/run` on commit 659d9a1 unless a line names another run.
 
-- **Pedestal mean of the Q axis at fast.** Over 16 samples it is -0.392 mV against the 0.35 mV asked for (I -0.049 mV), and the drawn core alone gives -0.117 mV. Most of what the channel adds is a pedestal that grows with the readout slot. After bin j is read, its output switch opens with the island switch, and its turn-off charge leaves the floating pair of plates about 100 mV below vcm (island 3 at 0.497 V after its read, model readout run at typical). An island k that is still to be read takes C_jk times that step through the drawn core's island-to-island capacitance (isl1 to isl3 1.41 fF, isl0 to isl1 0.91 fF, isl2 to isl3 0.85 fF, the others about 0.2 fF), so a later slot reads higher. Bin 3 has three read neighbours and bin 1 one, so Q = (x1 - x3)/sqrt 2 goes negative while I stays small. In the model's fifth readout run at typical (bin 3 read first at 0.8 V, then bins 0 to 2 at vcm), bins 1 and 2 read 0.44 and 0.18 mV above bin 0. Without the 15 cross-bin island capacitances of the extraction they read 0.03 mV above it, and without isl1 to isl3 alone bin 1 reads 0.15 mV above. A nominal pedestal run at fast gives bins at 0, +0.30, +0.11 and +1.02 mV from bin 0 in frame 1 and 0, +0.13, +0.22 and +0.59 mV in frame 2 (Q -0.51 and -0.32 mV), so frame 1 also carries up to 0.27 mV per bin of unsettled start-up at fast, against 0.03 mV at typical. That part is not traced further. The pedestal is fixed pattern per slot, which the rotation mode of the next step averages out. A lower island-to-island capacitance in the core, or an island switch that opens after the output switch, would remove it at the source. The sigma (0.184 mV) is far inside its 0.8 mV row. The islands are now shielded (see "Layout and extraction"). A nominal pedestal run of the channel now gives frame-1 bins within 0.010, 0.080 and 0.074 mV of their mean at typical, slow and fast, against 0.163, 0.030 and 0.421 mV before, with Q at +0.012, +0.078 and +0.021 mV against -0.126, -0.006 and -0.296 mV (`signoff sim signoff/molar_bins.toml pedestal --samples 0` on both layouts). At fast the bins now read 0, +0.12, +0.09 and +0.09 mV from bin 0. The mean over 16 samples has not been rerun.
+- **Pedestal mean of the Q axis at fast.** Over 16 samples it is -0.392 mV against the 0.35 mV asked for (I -0.049 mV), and the drawn core alone gives -0.117 mV. Most of what the channel adds is a pedestal that grows with the readout slot. After bin j is read, its output switch opens with the island switch, and its turn-off charge leaves the floating pair of plates about 100 mV below vcm (island 3 at 0.497 V after its read, model readout run at typical). An island k that is still to be read takes C_jk times that step through the drawn core's island-to-island capacitance (isl1 to isl3 1.41 fF, isl0 to isl1 0.91 fF, isl2 to isl3 0.85 fF, the others about 0.2 fF), so a later slot reads higher. Bin 3 has three read neighbours and bin 1 one, so Q = (x1 - x3)/sqrt 2 goes negative while I stays small. In the model's fifth readout run at typical (bin 3 read first at 0.8 V, then bins 0 to 2 at vcm), bins 1 and 2 read 0.44 and 0.18 mV above bin 0. Without the 15 cross-bin island capacitances of the extraction they read 0.03 mV above it, and without isl1 to isl3 alone bin 1 reads 0.15 mV above. A nominal pedestal run at fast gives bins at 0, +0.30, +0.11 and +1.02 mV from bin 0 in frame 1 and 0, +0.13, +0.22 and +0.59 mV in frame 2 (Q -0.51 and -0.32 mV), so frame 1 also carries up to 0.27 mV per bin of unsettled start-up at fast, against 0.03 mV at typical. That part is not traced further. The pedestal is fixed pattern per slot, which the rotation mode of the next step averages out. A lower island-to-island capacitance in the core, or an island switch that opens after the output switch, would remove it at the source. The sigma (0.184 mV) is far inside its 0.8 mV row. The islands are now shielded (see "Layout and extraction"). A nominal pedestal run of the channel now gives frame-1 bins within 0.010, 0.080 and 0.074 mV of their mean at typical, slow and fast, against 0.163, 0.030 and 0.421 mV before, with Q at +0.012, +0.078 and +0.021 mV against -0.126, -0.006 and -0.296 mV (`signoff sim signoff/molar_bins.toml pedestal --samples 0` on both layouts). At fast the bins now read 0, +0.12, +0.09 and +0.09 mV from bin 0. On the block pedestal bench the means over 16 samples at fast are -0.007 mV on I and +0.033 mV on Q (CI run on commit 570a67d), so this point is closed.
 - **Top plates couple to each other in the core.** The extraction gives top1 to top3 4.21 fF, top2 to top3 3.86 fF, top0 to top2 3.74 fF, top0 to top3 1.56 fF and top0 to top1 1.06 fF. In the core's own pedestal bench, which reads the plates half a cycle after bin 3's sampling switch opens, each sampling switch's turn-off step reaches the held top plates of the bins sampled before it, so bin 3 reads highest. Before the island shields the islands' coupling raised bins 0 to 2 and hid part of this. With the shields the nominal pedestals are 4.288, 4.385, 4.396 and 4.579 mV at typical (Q -0.137 mV), and with those five capacitances moved to vss at both ends of each they are 4.602, 4.592, 4.584 and 4.583 mV, and within 0.07 mV of each other at fast (`signoff sim` of core_pedestal with `--samples 0` on an edited copy of the extracted netlist). The channel's nominal bins above do not show it, so the top plates stay as drawn.
 - **Sampled noise.** The stretch row is met at typical and slow and missed at fast (148.2, 128.9 and 171.3 uV on the quieter amplifier, see "Bias and amplifier"), and missed at five of the seven crossed corners. The readout share at fast is 131.0 uV against the about 103 uV that the row leaves it. Of that share, 38.6 uV at fast is the island switch's gate leakage noise, integrated by .noise down to the 10 kHz pole of the 30 Mohm that sets sum, far below what a 69 ns readout can collect; without it the fast figure would still be about 162 uV. Readout slots of 24 cycles are the lever left.
 - **Reset spread at the crossed corners.** No row covers it. A scratch reset transient with the drawn mux gave 0.85 mV at ss, 1.08 V, 85 C with amplifier A3 (1.75 mV with the amplifier before it), against 0.3 mV at the locked corners.
-- **CPU.** The whole `.ci/run` on commit 118db30 took 406.9 CPU-minutes and 55.2 minutes on 8 cores of this machine, against 200 and 30. The same kind of run took 220 CPU-minutes on commit 659d9a1 on a machine whose cores run ngspice about 1.7 times faster, and under full load every run here takes about 40 % longer than alone. Whole-channel runs cost about 1.7 s per clocked cycle under load, and 90 % of a pedestal run's analysis time is the matrix load, the evaluation of the kit's PSP devices (`rusage all` on a pedestal deck at typical: 50.7 of 56.5 s). The pedestal runs (48 of 89 cycles, 135 CPU-minutes), the sampling-instant runs (51 of 18 cycles at reltol 1e-4, 74 CPU-minutes) and the phase runs (3 of 810 cycles, 71 CPU-minutes) take 70 % of it. None of these can drop a run or a cycle without dropping a check or a sample, and the design notes above show why their tolerances stay. The function bench now reads frame 1 after a settle with the clock stopped (90 clocked cycles instead of 170) and the agreement bench's model runs no noise block. The phase bench settles the same way in place of its warm-up frame and runs nine frames (730 clocked cycles instead of 810): 22.5 degrees, then 67.5 degrees twice, whose difference is step_repeat_deg, then the other six delays. After the settle no top plate holds another delay, so the repeat is taken after the first 45 degree step. At typical it gave a max error of 0.048 degree, a mean lag of 0.880 degree and a step repeat of 0.018 degree in 19.3 CPU-minutes, with five to six other runs on the machine (`signoff sim signoff/molar_bins.toml phase --corner typical -j 1`). The step that follows moves the rotated pedestal onto the core alone and lets the function bench wake from power-down, which the plan counts on.
+- **CPU.** The whole `.ci/run` on commit 570a67d took 260.2 CPU-minutes and 37.9 minutes on 8 cores, against 406.9 and 55.2 on commit 118db30, with the pedestal rows on the clock-free block bench (134.9 to 22.4 CPU-minutes) and the phase bench settled with the clock stopped and nine frames (70.9 to 55.1). Its typical function run took 144 s under full load, against 186 s on the slower machine speed, so scaled by that run the CI would take about 336 CPU-minutes there, against the plan's 280. The sampling-instant runs (74.6 CPU-minutes) and the model's sampling runs (about 26) are the lever left, and no cheaper deck kept the instants within 0.05 ps (see "Benches"). Whole-channel runs cost about 1.7 s per clocked cycle, and 90 % of a run's analysis time is the evaluation of the kit's PSP devices (`rusage all` on the old pedestal deck at typical: 50.7 of 56.5 s). The README's table gives every bench's runs, clocked cycles, steps per cycle and CPU.
 - **v(vcm) at the sampling instants.** The four values spread by 2.2 to 2.5 mV with the sine input, against the review's 50 uV. The spread is the tracking current C dvin/dt through the bench's 100 ohm on vcm, a delay of about 50 ps common to every bin that the mean lag contains.
 - **Tracking time constant.** On the drawn core tau is 234.5 ps at typical (`signoff sim ... tracking`, merged netlist on commit a8ddcd6) and about 396 ps at slow (per-finger extraction), against the plan's 150 and 200 ps. The mean lag is 1.01, 1.38 and 0.90 degree against 2.0.
 - **Oxide on switching edges.** In the bootstrapped cell the worst transient is VDD + 84 mV across M3's gate and drain at fast, because the boost capacitor's bottom plate undershoots to -0.08 V at turn-off. Settled voltages stay within VDD.
