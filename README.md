@@ -32,7 +32,7 @@ sampler_core, readout_mux, bias, ota and phase_gen are drawn (layout/), and ever
 | Model and transistor phase at 22.5 degrees (at most 0.3 deg) | 0.023 | 0.044 | 0.009 |
 | Stretch: sampled noise, estimate from .noise (at most 150 uV) | 148.2 | 128.9 | 171.2, missed |
 
-The islands of the core are shielded from one another. Before, each read island's step reached the islands still held through up to 2.7 fF, and the bins grew with their readout slot (0, +0.30, +0.11 and +1.02 mV at fast). The phase error at fast fell from 0.071 to 0.024 degree with the shields.
+The islands of the core are shielded from one another. Before, each read island's step reached the islands still held through up to 2.7 fF, and the bins grew with their readout slot (0, +0.30, +0.11 and +1.02 mV at fast). The phase error at fast is now 0.024 degree, against 0.071 on commit 118db30, whose phase bench still ran a warm-up frame in place of today's settle with the clock stopped.
 
 The noise estimate is the tracking share (kT/C of the hold node), the reset share (the unity-gain reset's noise that sum freezes when rst opens, moved onto the hold capacitor in the readout) and the readout share, added in power. The quieter amplifier brought it from 201.3, 172.5 and 234.2 uV down to these figures. At fast the tracking share alone is 100.1 uV, and the power row leaves no room for the larger Miller capacitor that the readout share would need (see the design notes).
 
