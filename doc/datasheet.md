@@ -146,7 +146,7 @@ The phase bench's eight delays at each corner, extracted view, after removing th
 
 ![Pedestal histogram](pedestal_histogram.png)
 
-Pedestal mismatch of both axes over the 16 samples of each corner (48 in all), extracted view.
+Pedestal mismatch of both axes over the 16 samples of each corner (48 in all), blocks view.
 
 ![Loop gain](loop_gain.png)
 
