@@ -189,8 +189,8 @@ proc blocks::noise {} {
 # The amplifier, bias and mux read the core's hold capacitors, charged by .ic to known values in
 # the product's slot timing. A bin holds x = vin - vcm at its instant, and its island then follows
 # the top plate by g until BS opens half a cycle later, so the plates start at vcm + x + e and
-# vcm + g e, with e the input's move over that half cycle. Ideally the read gives x whatever e is. rst and
-# rd come from sources through 100 ohm with 100 ps edges. The run starts with rst open, because the
+# vcm + g e, with e the input's move over that half cycle. Ideally the read gives x whatever e is.
+# rst and rd come from sources through 100 ohm with 100 ps edges. The run starts with rst open, because the
 # boost capacitor of the reset switch has no charge at the operating point, and closes it at the
 # frame start, so that slot 0 follows 20 cycles of reset as in back-to-back frames. With a pre-read,
 # the previous frame's last slot reads bin 3 first, and the run ends after slot 2.
