@@ -361,8 +361,11 @@ extracted netlists and reported five findings (28 to 32). Figures are from ``.ci
        minutes on 8 cores. The cross-check stays out of CI. The sampling-instant runs keep
        reltol 1e-4, because every cheaper deck tried (reltol 3e-4, trtol 14, a 1 ns step
        ceiling) moved an instant by 0.2 to 0.7 ps, against the 0.05 ps asked for.
-     - The README's CPU table from ``.ci/run`` on commit 570a67d: 260.2 CPU-minutes and 37.9
-       minutes on 8 cores, with a typical function run of 144 s under load. Scaled by that run to the slower machine speed (186 s) it is about 336 CPU-minutes, so the CPU target is missed and the table shows where each minute goes.
+     - The README's CPU table from ``.ci/run`` on commit c063cf1: 270.6 CPU-minutes and 39.2
+       minutes on 8 cores, with a typical function run of 185 s under load, the slower speed's
+       yardstick. The run on commit 570a67d took 260.2 CPU-minutes with a function run of 144 s,
+       about 336 scaled to the slower speed, so the target is met by one run and missed by the
+       other, and the faster speed's 170 by both.
    * - 31
      - The 9.08 fF between sum and vout is not wiring, and a gain of 0.995 does not close.
      - minor
